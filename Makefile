@@ -1,0 +1,50 @@
+RTL := rtl/tally_controller.sv
+COSIM_WRAPPER := rtl/tally_cosim.v
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/tally_cosim.so
+COSIM_PORTS := $(COSIM_DIR)/tally_cosim_obj_dir/outputs.h
+LOGIC_DIR := build/logic
+CONTROLLER_BENCH := tb/tick_source.sv tb/tally_controller_tb.sv
+RESET_BENCH := tb/tally_reset_tb.sv
+IVERILOG := iverilog -g2012 -Wall
+VVP := vvp -n
+NGSPICE := ngspice
+
+.PHONY: all setup test signoff cosim logic clean
+
+all: signoff
+
+setup:
+	python3 -m pip install --quiet --no-cache-dir numpy pytest
+
+test: setup cosim
+	python3 -m pytest -q tests
+	$(MAKE) -s logic
+
+signoff: setup cosim
+	signoff run signoff/tally.toml
+
+clean:
+	rm -rf build
+
+cosim: $(COSIM_LIB)
+
+# decks list count before the other lines, which holds only while the
+# generated port table keeps the declaration order of the wrapper
+$(COSIM_LIB): $(COSIM_WRAPPER) $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen $(abspath $(COSIM_WRAPPER)) $(abspath $(RTL)) > vlnggen.log 2>&1 || true
+	test -f $(COSIM_LIB) || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	grep -A1 -x 'VL_DATA(,out_count,17,0)' $(COSIM_PORTS) | tail -n 1 | grep -qx 'VL_DATA(,out_lines,18,0)' \
+	  || { echo "unexpected output port order in $(COSIM_PORTS)"; rm -f $(COSIM_LIB); exit 1; }
+
+logic:
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -o $(LOGIC_DIR)/controller.vvp $(RTL) $(CONTROLLER_BENCH)
+	$(IVERILOG) -o $(LOGIC_DIR)/reset.vvp $(RTL) $(RESET_BENCH)
+	$(VVP) $(LOGIC_DIR)/controller.vvp > $(LOGIC_DIR)/controller.log || { cat $(LOGIC_DIR)/controller.log; exit 1; }
+	$(VVP) $(LOGIC_DIR)/reset.vvp > $(LOGIC_DIR)/reset.log || { cat $(LOGIC_DIR)/reset.log; exit 1; }
+	grep -v 'finish called' $(LOGIC_DIR)/controller.log
+	grep -q '^failures = ' $(LOGIC_DIR)/controller.log
+	grep '^unknown_outputs = ' $(LOGIC_DIR)/reset.log

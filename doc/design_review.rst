@@ -1,0 +1,131 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reading and hand arithmetic, and a second reading
+of the plan added three cases later. Each row names the case that failed, the change made to the plan
+or the reason for none, and the bench or test that now covers it. Benches are listed in
+``signoff/tally.toml`` and run by ``signoff run``. A row whose cover is not built yet says so, and the
+item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - A reference pair sitting directly on the 1 pF ``iref`` pin moved the pin by a few mV at the
+       ``cal`` edge, which kept the wrong MSB and left the packet 1.5 to 4 % small.
+     - blocker
+     - The reference has its own DI and always-on cascode, steering sits above the cascode, and
+       ``cal`` switches with the node held at VRESET.
+     - ``input_pin_step`` (row ``reference_pin_step``, under 0.2 mV); ``packet_10n`` over five
+       seeds at every corner
+   * - 2
+     - An off NMOS steering switch with its source near 60 mV leaks 66 pA at fast_hot, 13 % of
+       0.5 nA.
+     - blocker
+     - PMOS steering switches above the cascode, off gate at AVDD, minimum length.
+     - ``input_leakage`` (row ``node_leakage``, under 1.25 pA); ``lowcurrent`` at fast_hot
+   * - 3
+     - The packet-match budget summed to exactly 3 %, with dead time, shunt and leakage all pushing
+       the same way at fast_hot.
+     - major
+     - Comparator delay at most 12 ns, pulse 3 to 6 ns, DI source centred near AVSS.
+     - ``lowcurrent`` at every corner; ``comparator_delay`` and ``oneshot_pulse``
+   * - 4
+     - Keeping a bit when the time exceeds the target ends the search up to one step high.
+     - major
+     - Threshold half a step below the target plus the synchroniser latency, which the controller
+       bench pins at 2.5 cycles.
+     - ``logic`` (trim sweep, 121 points within half a step); ``packet_10n``
+   * - 5
+     - Dead time and reset injection enlarge the packet, so a range centred on 20 fF times 0.5 V
+       left too little spare at slow_cold.
+     - major
+     - A cmim of about 15 fF, so the typical corner calibrates near code 16.
+     - ``channel`` prints ``trim`` at every corner
+   * - 6
+     - At 0.1 nA comparator noise can give two rising edges for one crossing.
+     - major
+     - Blanking of 110 to 250 ns after each pulse.
+     - ``oneshot_glitch``: one pulse for a few mV of glitch on VTRIM at the crossing
+   * - 7
+     - Above about 1 uA the channel locks at zero, and above 0.3 uA toggles cancel.
+     - major
+     - The one-shot refires when blanking ends with the comparator still high, and blanking keeps
+       ticks below half the clock.
+     - ``overload`` at 1 and 10 uA (rows ``overload_rate`` and ``overload_no_lockup``)
+   * - 8
+     - A signed ``slips`` over the whole run passed a lossy channel, and a stop in the cycle of an
+       increment lost a count.
+     - major
+     - ``slips`` is a magnitude over one frame, and stop reloads the same-cycle increment.
+     - ``tests/test_measure.py``; ``logic`` stop-phase sweep; row ``one_count_per_reset``
+   * - 9
+     - ``pd`` during a search, ``pd`` with ``en`` low, ``en`` rising in ``pd`` and stop during a
+       trial each left an unsearched code or a trial timed against a cleared counter.
+     - major
+     - ``pd`` has priority, a flag records a finished search, and stop acts only in counting.
+     - ``logic``, which drives each of these states
+   * - 10
+     - A trial waited for its eighth tick without limit.
+     - major
+     - A trial ends when the count passes the threshold.
+     - ``logic`` with the reference absent and at half value (code 31 in 43.1 us)
+   * - 11
+     - The first packet after wake lacks a reset pulse and sees the detector disturbed, 1.3 %
+       against 1 %.
+     - major
+     - ``run`` rises two cycles before the release, the pulse stays at or under 6 ns, and the dumps
+       go to VRESET.
+     - ``wake`` at every corner
+   * - 12
+     - Static gates on AVDD were missing from the power-down budget.
+     - minor
+     - The controller drives every control line and its complement, and the remaining gates are of
+       minimum width.
+     - ``pdcurrent`` at fast_hot
+   * - 13
+     - ``lowcurrent`` is the longest run, and a fault aimed at it would stretch CI.
+     - minor
+     - Every bench's simulated and CPU time is recorded, and circuit faults aim at short benches.
+     - README, bench times
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - At AVDD 1.08 V and 85 C the off PMOS switches are held off by 30 mV, and the node leaks
+       hundreds of pA.
+     - major
+     - None yet. Measured at the fast process, 1.08 V and 85 C, the mean node leakage over the ramp
+       is 283 pA. The item is open in ``signoff/pending``.
+     - ``input_leakage`` at fast_hot and 1.08 V (row ``node_leakage_low_supply``)
+   * - S2
+     - Both packet rows can pass on the schematic while the extracted front end misses them.
+     - major
+     - ``channel`` and ``lowcurrent`` take the front end's extracted netlist once it is drawn. Until
+       then ``packet_10n`` and ``packet_match`` stand in ``signoff/pending``.
+     - ``channel`` and ``lowcurrent`` with the drawn front end (not built yet)
+   * - S3
+     - A power-down sum of signed currents cancels a path from VRESET to VREF.
+     - major
+     - ``pd_na`` adds the mean current that each source delivers and counts a returned current as
+       zero.
+     - ``tests/test_measure.py`` with a known current from VRESET to VREF; ``pdcurrent``
