@@ -4,6 +4,7 @@ lowcurrent: calibration, packets at 0.5 nA, then at 10 nA after the detector set
 .include $ROOT/benches/supplies.inc
 xdut det iref ibias vreset vref clk en pd stop count17 count16 count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 ready trim4 trim3 trim2 trim1 trim0 avdd 0 tally_channel
 .param iref=10n
+* 0.5 nA, then 10 nA; the 10 nA packets are counted once the detector pin has settled
 idet detector 0 pwl(0 0.5n 175u 0.5n 175.001u 10n)
 ven en_source 0 pwl(0 0 1u 0 1.0002u {vdd})
 vpd pd_source 0 0
@@ -13,7 +14,9 @@ vstop stop_source 0 0
 .control
 set num_threads=1
 save en ready xdut.tick vsense#branch
-tran 5n 203u 0 10n
+* where the operating point fails, the transient that stands in runs long enough to settle the 1 pF pins
+optran 1 1 1 100n 400u 0
+tran 5n 218u 0 5n
 let rst = v(xdut.tick)
 let idet = i(vsense)
 set wr_singlescale

@@ -8,7 +8,7 @@ xfrontend det iref vreset vtrim vb vbn vbp run run_b cal cal_b hold hold_b sleep
 xwire tick 0 cparasitic c=5f
 idet detector 0 {idet}
 
-* controls held for counting at mid code
+* controls for counting at mid code
 vhigh high 0 {vdd}
 rt4 high t4 2k
 rt3 0 t3 2k
@@ -24,8 +24,11 @@ rcal 0 cal 2k
 rcal_b high cal_b 2k
 rrun high run 2k
 rrun_b 0 run_b 2k
-rhold 0 hold 2k
-rhold_b high hold_b 2k
+* node held for the first 100 ns, so that the operating point exists
+vhold hold_drive 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vhold_b hold_b_drive 0 pwl(0 0 100n 0 101n {vdd})
+rhold hold_drive hold 2k
+rhold_b hold_b_drive hold_b 2k
 rsleep 0 sleep 2k
 rsleep_b high sleep_b 2k
 
@@ -37,6 +40,8 @@ vstop stop_source 0 0
 .control
 set num_threads=1
 save tick avdd_source
+* where the operating point fails, the transient that stands in runs long enough to settle the 1 pF pins
+optran 1 1 1 100n 400u 0
 tran 0.2n 3u
 let vdd = v(avdd_source)
 let half = vdd[0] / 2

@@ -49,7 +49,8 @@ First review
      - Dead time and reset injection enlarge the packet, so a range centred on 20 fF times 0.5 V
        left too little spare at slow_cold.
      - major
-     - A cmim of about 15 fF, so the typical corner calibrates near code 16.
+     - A cmim sized so that the typical corner calibrates near mid range. The comparator input and
+       switches add about 10 fF, so the cmim is 10.6 fF rather than the plan's 15 fF.
      - ``channel`` prints ``trim`` at every corner
    * - 6
      - At 0.1 nA comparator noise can give two rising edges for one crossing.
@@ -115,7 +116,7 @@ Second review
        hundreds of pA.
      - major
      - None yet. Measured at the fast process, 1.08 V and 85 C, the mean node leakage over the ramp
-       is 283 pA. The item is open in ``signoff/pending``.
+       is 425.6 pA. The item is open in ``signoff/pending``.
      - ``input_leakage`` at fast_hot and 1.08 V (row ``node_leakage_low_supply``)
    * - S2
      - Both packet rows can pass on the schematic while the extracted front end misses them.

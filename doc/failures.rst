@@ -11,7 +11,10 @@ The plan asked for the DI drain to sit 4 UT above its source, which needs a casc
 wider than the DI. At 24 um the cascode's drain-to-gate tunnelling, about 3.3 pA per um of width at
 1 V and 85 C, put 81 pA onto ``vb`` and the node at fast_hot. The cascode is now 1 um wide and 1 um
 long, and the DI drain sits 1.3 to 2 UT above the pin. The cost is drain sensitivity: the detector pin
-moves 1.6 to 2.5 mV for 0.5 V of node swing (``input_leakage``, ``det_slope_mv``).
+moves 1.6 to 2.5 mV for 0.5 V of node swing (``input_leakage``, ``det_slope_mv``). Making the DI
+6 um long, so that the cascode is twenty times its W/L, raised the DI drain only from 1.65 to 1.85 UT
+at typ and left the slope at 1.5 mV. The 1 um cascode needs about 55 mV more gate drive than the
+long DI at the same current density.
 
 Pin step with the node away from VRESET
 ---------------------------------------
@@ -33,25 +36,30 @@ fast_hot, against 1.25 pA. The reset switch is now of minimum width (0.15 um), a
 Master and bias branch ratios
 -----------------------------
 
-At fast_hot ``vb`` is only 15 mV, so the diode master runs below 1 UT of drain voltage and carries
-about 40 % of its saturated current. The master is therefore 12 DI fingers rather than 9, which keeps
-the detector pin between 63 mV at 0.5 nA (fast_hot) and -56 mV at 10 nA (typ). Drain-induced barrier
-lowering adds about 65 % at L = 1 um, so the branch that makes ``vbp`` and ``vbn`` is three masters
-rather than five. It carries 92, 73 and 264 nA (typ, slow_cold, fast_hot).
+At fast_hot ``vb`` is only 15 to 28 mV, so the diode master runs with about 1 UT of drain voltage and
+carries well under its saturated current. The master is therefore 12 DI fingers rather than 9, which
+keeps the detector pin between 54 mV at 0.5 nA (fast_hot) and -59 mV at 10 nA (typ). With the master
+at L = 1 um, drain-induced barrier lowering made the branch that mirrors it into ``vbp`` and ``vbn``
+carry 92, 73 and 264 nA (typ, slow_cold, fast_hot). The DI, the master and that branch are now 6 um
+long, and the branch carries 77, 68 and 141 nA (``bias_levels``, ``loadp_ua``).
 
 Node steering at slow_cold
 --------------------------
 
 A minimum PMOS node switch at slow_cold passes only 6.9 nA with the node at 0.50 V, and 54 nA at
-0.55 V. At slow_cold the node must therefore stay above about 0.52 V at 10 nA, which holds while the
-search ends above code 9. This has not been changed.
+0.55 V, and its threshold mismatch decides how far down the node can go. In the channel bench at
+slow_cold two of five mismatch samples calibrated on the reference path to code 15, while the
+detector path's switch could not carry 10 nA near the bottom of the ramp. Their packets read 69513
+and 79099 e-, and ``overload`` at slow_cold and 1 uA gave no tick at all. Each node switch is now a
+transmission gate, with an NMOS on ``run`` or ``cal`` beside the PMOS. ``input_leakage`` at slow_cold
+then holds 510 mV across the input stack at 10 nA with the node at 0.46 V, where it had collapsed.
 
 Off switches at low supply and high temperature
 -----------------------------------------------
 
 At AVDD 1.08 V the off PMOS switches, gated at AVDD with a source at VRESET, are held off by 30 mV
-only. ``input_leakage`` at fast_hot and 1.08 V measures a mean node leakage of 283 pA over the ramp,
-over half of the 0.5 nA signal. This is open. A boost of the off level, or a VRESET at least 0.27 V
+only. ``input_leakage`` at fast_hot and 1.08 V measures a mean node leakage of 425.6 pA over the
+ramp, most of the 0.5 nA signal. This is open. A boost of the off level, or a VRESET at least 0.27 V
 below the lowest AVDD, would fix it.
 
 Trim ladder switch tree
@@ -98,9 +106,11 @@ slowly. The same design had a stable state at fast_hot, with the comparator, re-
 signal high and ``rst`` low, which the operating point found and which never fired. Blanking is now
 set by the delayed signal, so that state cannot hold.
 
-In the loop each reset kicked ``vbn`` by about 12.5 mV through the comparator tail, which shortened
-the pulse from 5.2 to 5.6 ns in ``oneshot_pulse`` to 3.9 to 4.4 ns in ``oneshot_glitch``. ``vbn``
-now has 200 fF of cmim in ``tally_bias``.
+In the loop each reset kicks ``vbn`` by about 12.5 mV through the comparator tail, which shortens
+the pulse from 5.2 to 5.6 ns in ``oneshot_pulse`` to 3.9 to 4.4 ns in ``oneshot_glitch``, still
+within 3 to 6 ns. A 200 fF cmim on ``vbn`` evened this out, but it slowed the recovery of ``vbn``
+after power-down. The comparator then ran at about half its tail current at the release, and the
+first packet after wake grew from 3.5 to 6.8 % short at typ. The capacitor was removed.
 
 Controller outputs in d_cosim
 -----------------------------
@@ -162,5 +172,72 @@ Time step collapse
 Channel runs stopped with 'timestep too small' (a step of 2.5e-20 s) at 3.7, 43.3 and 63.7 us at typ
 and at 84.8 us in ``lowcurrent``, at a comparator crossing or a control line edge. ``minbreak`` did not
 help, trapezoidal integration and a default ``reltol`` failed sooner, and tighter ``abstol``, ``vntol``
-and ``chgtol`` passed in 8.7 minutes of one core. Gear integration with ``reltol=1e-4`` and the 10 ns
-maximum step of the note above ran the same deck to its end.
+and ``chgtol`` passed in 8.7 minutes of one core. A 10 ns maximum step still left 5 of 24 long runs of
+a whole ``signoff run`` stopped in this way. On one of them (typ, sample 5, at 32.7 us) longer delays
+in the input bridges failed at the same point, while edges of 1 ns instead of 100 ps on the output
+bridges, or a maximum step of 5 ns, each ran it to the end in about the same CPU time. The control
+lines now have 1 ns edges, which is also nearer a small gate driving 2 kOhm and a gate, and the
+channel decks use a 5 ns maximum step. Two of 15 channel runs still stopped (slow_cold sample 2 at
+25.1 us, fast_hot sample 1 at 17.1 us), each as the comparator output rose through the one-shot's
+input threshold, where the trigger and ``rst`` regenerate on nodes of 0.2 to 0.5 fF. Wire estimates of
+1 fF on the one-shot's gate outputs and the comparator output, and 0.5 fF on its stack nodes, ran both
+decks past those points, but the next whole run stopped three other runs, and the pulse grew to 6.6 ns
+at slow_cold. Those loads were taken out again. A hundred Newton iterations a time point instead of ten
+(``itl4``) stopped at the same instants, and the step reported is the minimum step over eight, so
+Newton fails at every step size there. ngspice records no cause and no node. This is open: in the run
+that the README reports, the runs that stop are listed there, and ``packet_10n`` stands in
+``signoff/pending``.
+
+First packet after wake
+-----------------------
+
+``wake`` at typ gives a first packet 6.8 % short of the steady one (928 against 995.5 ns), against
+1 %. In power-down the detector is dumped to VRESET, so its cascode drain sits at 1.05 V, while in
+counting the drain follows the node and averages about 0.8 V. Through the DI drain sensitivity of the
+note on the input stage cascode, the 1 pF detector pin settles 0.9 mV apart in the two states
+(-59.2 against -58.3 mV). After the release the pin relaxes with a time constant of about 3.4 us, and
+the charge that it gives up is drawn from the node, so the node falls up to 14 % faster at first.
+Two more causes were found by saving ``vb`` and ``vbn``. Cutting the bias branch in power-down drops
+the drain of its 10.8 um mirror device from 0.72 V to 0, which kicks ``vb`` by -2.9 mV through the
+overlap, and the release kicks it back by 3.2 mV. ``vb`` then recovers through the master in about
+1 us, and the pin follows it. ``vbn`` also recovered slowly while it carried 200 fF (see the note on
+the one-shot). A trial cascode bias ``vbc``, stacked on the master in the same current, cut the pin's
+drain sensitivity from 1.5 to 0.17 mV at typ and to 0.71 mV at fast_hot, but moved the first packet
+only from 7.1 to 6.8 %, and it left the cascode in triode at slow_cold with the node at 0.46 V. It was
+not kept. The plan
+budgets 0.3 % for this disturbance, which needs about thirty times less drain sensitivity: a higher
+cascode bias than ``vb``, a second cascode, or a gain-boosted cascode. None of these is built yet, and the
+row is open. First attempt: 7.1 % at typ, 21.0 % at slow_cold, 2.7 % at fast_hot, with the 200 fF on
+``vbn``. Second attempt, without it: see the README for the figures of the run that stands.
+
+Pins left unsettled by the operating point
+------------------------------------------
+
+Two of five mismatch samples at slow_cold calibrated to code 15 with packets of 72685 and 74235 e-,
+where the nominal run needed code 31. Their first trial read eight packets about 17 % fast, with
+intervals growing from 599 to 777 ns. In both runs the operating point had failed (gmin and source
+stepping), and ngspice's transient stand-in of a few nanoseconds had left the reference pin at -120 mV
+and the detector pin at -109 mV, against about -48 mV settled. The 1 pF pins then settled during the
+first trial, with a time constant of about 3.4 us at 10 nA. Without the trim ladder the same operating
+point converged, so the rppd ladder is what upsets it. Nodesets, a smaller gmin, KLU and more
+iterations did not help, and a 1e15 Ohm shunt on every node fixed one seed but broke four others. The
+channel decks now give the transient stand-in 400 us (``optran``), which settles both pins to
+-48.4 mV in 24 s of CPU where it is needed.
+
+Detector settling in ``lowcurrent``
+-----------------------------------
+
+``lowcurrent`` at fast_hot gave a match of 3.94 %, with 10 nA packets 2.7 % above those of the channel
+bench at the same corner. The detector pin moves about 100 mV when the current steps from 0.5 to
+10 nA and settles with a time constant of about 4 us at 85 C, so 20 us after the step it still drew
+about 0.17 nA from the node. The measurement now waits 35 us, and the deck runs to 218 us.
+
+Trim range
+----------
+
+With a cmim of 14.9 fF the typical corner calibrated to code 31 with a packet of 70535 e-, because the
+comparator's input pair and the switches add about 10 fF to the node instead of 5. At 11.1 fF the
+search landed on codes 18 (typ), 10 (fast_hot) and 31 (slow_cold), and one slow_cold seed needed a
+code above 31 (64002 e- at 31). The cmim is now 10.6 fF, which moves every corner down by about three
+codes. Over five seeds the search now lands on codes 10 to 18 (typ), 27 to 31 (slow_cold) and 2 to
+10 (fast_hot), so the plan's spare of four codes at each end is kept at neither extreme corner.

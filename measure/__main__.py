@@ -120,7 +120,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure")
     parser.add_argument("bench", choices=["channel", "lowcurrent", "wake", "pdcurrent"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--settle-us", type=float, default=20.0)
+    parser.add_argument("--settle-us", type=float, default=35.0)
     args = parser.parse_args(argv)
     try:
         vdd = supply()

@@ -13,5 +13,4 @@ xm6 copy vbp avdd avdd sg13_lv_pmos w=1u l=2u  $ twin of xm4
 xm7 vbn sleep copy avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum switch, cuts the branch in power-down
 xm8 vbn vbn avss avss sg13_lv_nmos w=1u l=2u  $ the vbn diode
 xm9 vbn sleep avss avss sg13_lv_nmos w=0.15u l=0.13u  $ pulls vbn to avss in power-down
-xc2 vbn avss cap_cmim w=11.5u l=11.5u  $ 200 fF holds vbn against the comparator tail's kick at each reset, which shortened the one-shot pulse
 .ends

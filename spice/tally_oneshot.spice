@@ -42,7 +42,6 @@ xwready ready avss cparasitic c=0.5f
 xwfire_high fire avss cparasitic c=0.3f
 xwlate_high late avss cparasitic c=0.3f
 xwarmed_b armed_b avss cparasitic c=0.3f
-* stack nodes carry a little wire too; without it the step control collapsed at a crossing
 xwstack stack avss cparasitic c=0.2f
 xwpull pull avss cparasitic c=0.2f
 xwrise1 rise1 avss cparasitic c=0.2f
