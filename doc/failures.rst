@@ -163,8 +163,9 @@ nodes showed that a step of 0.61 ns, retried after a rejected step of 12.8 ns, m
 other during a pulse, so with the comparator low they form a latch with two stable states, and the
 solver settled in the wrong one. Nothing in the circuit drove it there. With a maximum step of 10 ns
 instead of 20 ns the same deck gave no pair, in the same CPU time, and options ``trtol=1`` and
-``newtrunc`` changed nothing. The channel decks now use 10 ns, and the row ``one_pulse_per_crossing``
-counts pulse intervals shorter than the blanking over every channel run, so a return fails.
+``newtrunc`` changed nothing. The channel decks took a 10 ns step, and later 5 ns (see the next
+note). The row ``one_pulse_per_crossing`` counts pulse intervals shorter than the blanking over every
+channel run, so a return fails.
 
 Time step collapse
 ------------------

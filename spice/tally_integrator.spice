@@ -1,6 +1,6 @@
 .subckt tally_integrator int vreset rst hold hold_b avdd avss
 * integration capacitor
-xc1 int avss cap_cmim w=2.6u l=2.6u  $ 10.6 fF: with the comparator input, switches and wire the node is about 19 fF and the corners calibrate about mid range
+xc1 int avss cap_cmim w=2.6u l=2.6u  $ 10.6 fF: with the comparator input, switches and wire the node is about 18.6 fF and the corners calibrate about mid range
 xw1 int avss cparasitic c=1f  $ wire estimate until drawn
 * reset switch
 xm1 int gate vreset avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum width: its off leakage from vreset sets the node leakage at fast_hot, on-resistance times 20 fF about 0.5 ns

@@ -1,7 +1,7 @@
 # Ciel-Tally
 
 Ciel-Tally is a pixel-level digital integration channel for a SWIR InGaAs line-scan readout in IHP
-SG13G2. The detector current discharges an integration node of about 19 fF from VRESET. Each time the
+SG13G2. The detector current discharges an integration node of about 18.6 fF (noise bench, typ, 85 C) from VRESET. Each time the
 node falls to the trimmed threshold VTRIM, a comparator fires a one-shot of about 5 ns that resets the
 node and adds one count to an 18-bit frame counter, so each count stands for one packet of 62500 e-.
 A successive-approximation search calibrates the packet at every enable. It times eight packets of a
@@ -82,7 +82,7 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 While designing, `signoff sim signoff/tally.toml BENCH --corner typ --samples 0` runs one bench at one
 corner.
 
-The machine must also carry ngspice 45, Verilator 5, Icarus Verilog, Yosys and the ihp-sg13g2 kit under
+The machine must also carry ngspice 45, Verilator 5, Icarus Verilog and the ihp-sg13g2 kit under
 `$PDK_ROOT`. `.ci/run` checks for each of them and fails when one is missing.
 
 ## Benches
