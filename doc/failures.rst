@@ -8,21 +8,21 @@ Input stage cascode
 -------------------
 
 The plan asked for the DI drain to sit 4 UT above its source, which needs a cascode about 20 times
-wider than the DI. At 24 um the cascode's drain-to-gate tunnelling, about 3.3 pA per um of width at
-1 V and 85 C, put 81 pA onto ``vb`` and the node at fast_hot. The cascode is now 1 um wide and 1 um
-long, and the DI drain sits 1.3 to 2 UT above the pin. The cost is drain sensitivity: the detector pin
-moves 1.6 to 2.5 mV for 0.5 V of node swing (``input_leakage``, ``det_slope_mv``). Making the DI
+wider than the DI. At 24 um the cascode's drain-to-gate tunnelling, about 3.3 pA per um of width at 1
+V and 85 C, put 81 pA onto ``vb`` and the node at fast_hot. The cascode is now 1 um wide and 1 um
+long, and the DI drain sits 1.3 to 2 UT above the pin. The cost is drain sensitivity: the detector
+pin moves 1.6 to 2.5 mV for 0.5 V of node swing (``input_leakage``, ``det_slope_mv``). Making the DI
 6 um long, so that the cascode is twenty times its W/L, raised the DI drain only from 1.65 to 1.85 UT
-at typ and left the slope at 1.5 mV. The 1 um cascode needs about 55 mV more gate drive than the
-long DI at the same current density.
+at typ and left the slope at 1.5 mV. The 1 um cascode needs about 55 mV more gate drive than the long
+DI at the same current density.
 
 Pin step with the node away from VRESET
 ---------------------------------------
 
 Through that drain sensitivity the reference pin stepped 0.73, 0.37 and 1.13 mV at the ``cal`` edge
-(typ, slow_cold, fast_hot) when ``input_pin_step`` held the node at 0.75 V. In the channel ``cal`` and
-``run`` switch only while the node is held at VRESET, where the step is 0.0003 mV or less. The bench
-now holds the node at VRESET.
+(typ, slow_cold, fast_hot) when ``input_pin_step`` held the node at 0.75 V. In the channel ``cal``
+and ``run`` switch only while the node is held at VRESET, where the step is 0.0003 mV or less. The
+bench now holds the node at VRESET.
 
 Node leakage
 ------------
@@ -59,8 +59,8 @@ Off switches at low supply and high temperature
 
 At AVDD 1.08 V the off PMOS switches, gated at AVDD with a source at VRESET, are held off by 30 mV
 only. ``input_leakage`` at fast_hot and 1.08 V measures a mean node leakage of 425.6 pA over the
-ramp, most of the 0.5 nA signal. This is open after one attempt, with 425.6 pA as its figure. A boost of the off level, or a
-VRESET at least 0.27 V below the lowest AVDD, would fix it.
+ramp, most of the 0.5 nA signal. This is open after one attempt, with 425.6 pA as its figure. A boost
+of the off level, or a VRESET at least 0.27 V below the lowest AVDD, would fix it.
 
 Trim ladder switch tree
 -----------------------
@@ -100,11 +100,11 @@ A switched current source of L = 2 um either shared charge onto the delay node (
 kicked ``vbn`` by 30 mV (switch below). The starve device now drives the delay node directly, with
 its switch below the source.
 
-With blanking set by ``rst`` and a fast re-arm path, the re-arm fell before ``rst`` was
-established, which gave pulses of about 1 ns. The trigger is now held by ``rst``, and the re-arm falls
-slowly. The same design had a stable state at fast_hot, with the comparator, re-arm and delayed
-signal high and ``rst`` low, which the operating point found and which never fired. Blanking is now
-set by the delayed signal, so that state cannot hold.
+With blanking set by ``rst`` and a fast re-arm path, the re-arm fell before ``rst`` was established,
+which gave pulses of about 1 ns. The trigger is now held by ``rst``, and the re-arm falls slowly. The
+same design had a stable state at fast_hot, with the comparator, re-arm and delayed signal high and
+``rst`` low, which the operating point found and which never fired. Blanking is now set by the
+delayed signal, so that state cannot hold.
 
 In the loop each reset kicks ``vbn`` by about 12.5 mV through the comparator tail, which shortens
 the pulse from 5.2 to 5.6 ns in ``oneshot_pulse`` to 3.9 to 4.4 ns in ``oneshot_glitch``, still
@@ -136,12 +136,12 @@ Bench clock
 
 A pulse clock on the analog side costs about 40 time points a cycle over the whole circuit, because
 each of its four corners restarts the time step at a tenth of the edge. That took the channel bench
-to about 7.7 minutes of one core and ``lowcurrent`` to about 22, against the 8-minute limit. An XSPICE
-oscillator costs the same when its edges reach the analog side through a bridge. The clock reaches
-only the controller, so the benches now clock the controller from an event-domain oscillator. The
-analog side then steps only when a control line or the node moves, about 170 points a microsecond.
-The plan's clock source with 200 ps edges and a series resistance is therefore not modelled, and
-this stands in ``signoff/pending``.
+to about 7.7 minutes of one core and ``lowcurrent`` to about 22, against the 8-minute limit. An
+XSPICE oscillator costs the same when its edges reach the analog side through a bridge. The clock
+reaches only the controller, so the benches now clock the controller from an event-domain oscillator.
+The analog side then steps only when a control line or the node moves, about 170 points a
+microsecond. The plan's clock source with 200 ps edges and a series resistance is therefore not
+modelled, and this stands in ``signoff/pending``.
 
 Steering lines swapped in the channel netlist
 ---------------------------------------------
@@ -171,47 +171,46 @@ Time step collapse
 ------------------
 
 Channel runs stopped with 'timestep too small' (a step of 2.5e-20 s) at 3.7, 43.3 and 63.7 us at typ
-and at 84.8 us in ``lowcurrent``, at a comparator crossing or a control line edge. ``minbreak`` did not
-help, trapezoidal integration and a default ``reltol`` failed sooner, and tighter ``abstol``, ``vntol``
-and ``chgtol`` passed in 8.7 minutes of one core. A 10 ns maximum step still left 5 of 24 long runs of
-a whole ``signoff run`` stopped in this way. On one of them (typ, sample 5, at 32.7 us) longer delays
-in the input bridges failed at the same point, while edges of 1 ns instead of 100 ps on the output
-bridges, or a maximum step of 5 ns, each ran it to the end in about the same CPU time. The control
-lines now have 1 ns edges, which is also nearer a small gate driving 2 kOhm and a gate, and the
-channel decks use a 5 ns maximum step. Two of 15 channel runs still stopped (slow_cold sample 2 at
-25.1 us, fast_hot sample 1 at 17.1 us), each as the comparator output rose through the one-shot's
-input threshold, where the trigger and ``rst`` regenerate on nodes of 0.2 to 0.5 fF. Wire estimates of
-1 fF on the one-shot's gate outputs and the comparator output, and 0.5 fF on its stack nodes, ran both
-decks past those points, but the next whole run stopped three other runs, and the pulse grew to 6.6 ns
-at slow_cold. Those loads were taken out again. A hundred Newton iterations a time point instead of ten
-(``itl4``) stopped at the same instants, and the step reported is the minimum step over eight, so
-Newton fails at every step size there. ngspice records no cause and no node. This is open: in the run
-that the README reports, the runs that stop are listed there, and ``packet_10n`` stands in
-``signoff/pending``.
+and at 84.8 us in ``lowcurrent``, at a comparator crossing or a control line edge. ``minbreak`` did
+not help, trapezoidal integration and a default ``reltol`` failed sooner, and tighter ``abstol``,
+``vntol`` and ``chgtol`` passed in 8.7 minutes of one core. A 10 ns maximum step still left 5 of 24
+long runs of a whole ``signoff run`` stopped in this way. On one of them (typ, sample 5, at 32.7 us)
+longer delays in the input bridges failed at the same point, while edges of 1 ns instead of 100 ps on
+the output bridges, or a maximum step of 5 ns, each ran it to the end in about the same CPU time. The
+control lines now have 1 ns edges, which is also nearer a small gate driving 2 kOhm and a gate, and
+the channel decks use a 5 ns maximum step. Two of 15 channel runs still stopped (slow_cold sample 2
+at 25.1 us, fast_hot sample 1 at 17.1 us), each as the comparator output rose through the one-shot's
+input threshold, where the trigger and ``rst`` regenerate on nodes of 0.2 to 0.5 fF. Wire estimates
+of 1 fF on the one-shot's gate outputs and the comparator output, and 0.5 fF on its stack nodes, ran
+both decks past those points, but the next whole run stopped three other runs, and the pulse grew to
+6.6 ns at slow_cold. Those loads were taken out again. A hundred Newton iterations a time point
+instead of ten (``itl4``) stopped at the same instants, and the step reported is the minimum step
+over eight, so Newton fails at every step size there. ngspice records no cause and no node. This is
+open: in the run that the README reports, the runs that stop are listed there, and ``packet_10n``
+stands in ``signoff/pending``.
 
 First packet after wake
 -----------------------
 
-``wake`` at typ gives a first packet 6.8 % short of the steady one (928 against 995.5 ns), against
-1 %. In power-down the detector is dumped to VRESET, so its cascode drain sits at 1.05 V, while in
+``wake`` at typ gives a first packet 6.8 % short of the steady one (928 against 995.5 ns), against 1
+%. In power-down the detector is dumped to VRESET, so its cascode drain sits at 1.05 V, while in
 counting the drain follows the node and averages about 0.8 V. Through the DI drain sensitivity of the
-note on the input stage cascode, the 1 pF detector pin settles 0.9 mV apart in the two states
-(-59.2 against -58.3 mV). After the release the pin relaxes with a time constant of about 3.4 us, and
-the charge that it gives up is drawn from the node, so the node falls up to 14 % faster at first.
-Two more causes were found by saving ``vb`` and ``vbn``. Cutting the bias branch in power-down drops
-the drain of its 10.8 um mirror device from 0.72 V to 0, which kicks ``vb`` by -2.9 mV through the
-overlap, and the release kicks it back by 3.2 mV. ``vb`` then recovers through the master in about
-1 us, and the pin follows it. ``vbn`` also recovered slowly while it carried 200 fF (see the note on
+note on the input stage cascode, the 1 pF detector pin settles 0.9 mV apart in the two states (-59.2
+against -58.3 mV). After the release the pin relaxes with a time constant of about 3.4 us, and the
+charge that it gives up is drawn from the node, so the node falls up to 14 % faster at first. Two
+more causes were found by saving ``vb`` and ``vbn``. Cutting the bias branch in power-down drops the
+drain of its 10.8 um mirror device from 0.72 V to 0, which kicks ``vb`` by -2.9 mV through the
+overlap, and the release kicks it back by 3.2 mV. ``vb`` then recovers through the master in about 1
+us, and the pin follows it. ``vbn`` also recovered slowly while it carried 200 fF (see the note on
 the one-shot). A trial cascode bias ``vbc``, stacked on the master in the same current, cut the pin's
 drain sensitivity from 1.5 to 0.17 mV at typ and to 0.71 mV at fast_hot, but moved the first packet
-only from 7.1 to 6.8 %, and it left the cascode in triode at slow_cold with the node at 0.46 V. It was
-not kept. The plan
-budgets 0.3 % for this disturbance, which needs about thirty times less drain sensitivity: a higher
-cascode bias than ``vb``, a second cascode, or a gain-boosted cascode. None of these is built yet, and the
-row is open after three attempts. Attempt 1, with 200 fF on ``vbn``: 7.1 % at typ, 21.0 % at
-slow_cold, 2.7 % at fast_hot. Attempt 2, the trial ``vbc``: 6.8 % at typ. Attempt 3, without the
-capacitor on ``vbn``: 3.95 % at typ, 2.74 % at slow_cold and 3.29 % at fast_hot in the run that the
-README reports, so the best figure is 2.74 %.
+only from 7.1 to 6.8 %, and it left the cascode in triode at slow_cold with the node at 0.46 V. It
+was not kept. The plan budgets 0.3 % for this disturbance, which needs about thirty times less drain
+sensitivity: a higher cascode bias than ``vb``, a second cascode, or a gain-boosted cascode. None of
+these is built yet, and the row is open after three attempts. Attempt 1, with 200 fF on ``vbn``: 7.1
+% at typ, 21.0 % at slow_cold, 2.7 % at fast_hot. Attempt 2, the trial ``vbc``: 6.8 % at typ. Attempt
+3, without the capacitor on ``vbn``: 3.95 % at typ, 2.74 % at slow_cold and 3.29 % at fast_hot in the
+run that the README reports, so the best figure is 2.74 %.
 
 Pins left unsettled by the operating point
 ------------------------------------------
@@ -230,10 +229,10 @@ channel decks now give the transient stand-in 400 us (``optran``), which settles
 Detector settling in ``lowcurrent``
 -----------------------------------
 
-``lowcurrent`` at fast_hot gave a match of 3.94 %, with 10 nA packets 2.7 % above those of the channel
-bench at the same corner. The detector pin moves about 100 mV when the current steps from 0.5 to
-10 nA and settles with a time constant of about 4 us at 85 C, so 20 us after the step it still drew
-about 0.17 nA from the node. The measurement now waits 35 us, and the deck runs to 218 us.
+``lowcurrent`` at fast_hot gave a match of 3.94 %, with 10 nA packets 2.7 % above those of the
+channel bench at the same corner. The detector pin moves about 100 mV when the current steps from 0.5
+to 10 nA and settles with a time constant of about 4 us at 85 C, so 20 us after the step it still
+drew about 0.17 nA from the node. The measurement now waits 35 us, and the deck runs to 218 us.
 
 Trim range
 ----------
