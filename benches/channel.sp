@@ -14,8 +14,6 @@ vstop stop_source 0 pulse(0 {vdd} 46u 200p 200p 100n 20u)
 .control
 set num_threads=1
 save en stop ready xdut.tick vsense#branch avdd_source vreset_source vref_source bias_rail vavdd#branch vvreset#branch vvref#branch vbias_rail#branch count17 count16 count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 trim4 trim3 trim2 trim1 trim0
-* where the operating point fails, the transient that stands in runs long enough to settle the 1 pF pins
-optran 1 1 1 100n 400u 0
 tran 5n 67u 0 5n
 let vdd = v(avdd_source)
 let rst = v(xdut.tick)

@@ -40,8 +40,6 @@ vstop stop_source 0 0
 .control
 set num_threads=1
 save tick avdd_source
-* where the operating point fails, the transient that stands in runs long enough to settle the 1 pF pins
-optran 1 1 1 100n 400u 0
 tran 0.2n 3u
 let vdd = v(avdd_source)
 let half = vdd[0] / 2

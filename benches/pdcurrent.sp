@@ -13,8 +13,6 @@ vstop stop_source 0 0
 .control
 set num_threads=1
 save vavdd#branch vvreset#branch vvref#branch vbias_rail#branch
-* where the operating point fails, the transient that stands in runs long enough to settle the 1 pF pins
-optran 1 1 1 100n 400u 0
 tran 5n 4u 0 5n
 let iavdd = -i(vavdd)
 let ivreset = -i(vvreset)

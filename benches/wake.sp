@@ -13,8 +13,6 @@ vstop stop_source 0 0
 .control
 set num_threads=1
 save avdd_source pd ready xdut.tick xdut.line_hold trim4 trim3 trim2 trim1 trim0
-* where the operating point fails, the transient that stands in runs long enough to settle the 1 pF pins
-optran 1 1 1 100n 400u 0
 tran 5n 62u 0 5n
 let vdd = v(avdd_source)
 let rst = v(xdut.tick)

@@ -222,9 +222,9 @@ stepping), and ngspice's transient stand-in of a few nanoseconds had left the re
 and the detector pin at -109 mV, against about -48 mV settled. The 1 pF pins then settled during the
 first trial, with a time constant of about 3.4 us at 10 nA. Without the trim ladder the same operating
 point converged, so the rppd ladder is what upsets it. Nodesets, a smaller gmin, KLU and more
-iterations did not help, and a 1e15 Ohm shunt on every node fixed one seed but broke four others. The
-channel decks now give the transient stand-in 400 us (``optran``), which settles both pins to
--48.4 mV in 24 s of CPU where it is needed.
+iterations did not help, and a 1e15 Ohm shunt on every node fixed one seed but broke four others. Every
+simulation now gives the transient stand-in 400 us (``optran`` in ``signoff/tally.toml``), which
+settles both pins to -48.4 mV in 24 s of CPU where it is needed.
 
 Detector settling in ``lowcurrent``
 -----------------------------------

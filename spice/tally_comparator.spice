@@ -17,10 +17,10 @@ xmdown stage fold avss avss sg13_lv_nmos w=0.63u l=0.3u  $ trims the systematic 
 * output inverter, starved on the pull-down only
 * vbp is left unconnected: a starved pull-up would slow the firing edge and disturb vbp as its drain swings
 xiup out stage avdd avdd sg13_lv_pmos w=0.3u l=0.13u  $ unstarved for a fast rising edge
-xidown out stage sink avss sg13_lv_nmos w=0.3u l=0.13u
+xidown out stage sink avss sg13_lv_nmos w=0.3u l=0.13u  $ twin of xiup
 xsdown sink vbn avss avss sg13_lv_nmos w=10u l=2u ng=10  $ 1 uA, limits crowbar while stage moves slowly
 * sleep
-xpinner inner sleep_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u
+xpinner inner sleep_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum size: the sleep pull-ups only hold nodes
 xpouter outer sleep_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u
 xpstage stage sleep_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u
 xpout out sleep avss avss sg13_lv_nmos w=0.15u l=0.13u

@@ -8,6 +8,6 @@ xm1 int gate vreset avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum width: its off 
 xm2 gate rst avss avss sg13_lv_nmos w=0.3u l=0.13u  $ fast pull-down starts the reset
 xm3 gate hold avss avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum width, hold is slow
 xm4 mid hold avdd avdd sg13_lv_pmos w=0.3u l=0.13u  $ series pull-up ends the pulse, leakage kept small
-xm5 gate rst mid avdd sg13_lv_pmos w=0.3u l=0.13u
+xm5 gate rst mid avdd sg13_lv_pmos w=0.3u l=0.13u  $ twin of xm4
 xw2 gate avss cparasitic c=0.5f  $ wire estimate until drawn
 .ends

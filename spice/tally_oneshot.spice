@@ -1,6 +1,6 @@
 .subckt tally_oneshot cmp rst vbn vbp sleep sleep_b avdd avss
 * trigger, held by rst: fire_b = not(cmp and ready or rst)
-xtn1 fire_b cmp stack avss sg13_lv_nmos w=0.15u l=0.13u
+xtn1 fire_b cmp stack avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum size for every static gate here: they leak in power-down and drive fF
 xtn2 stack ready avss avss sg13_lv_nmos w=0.15u l=0.13u
 xtn3 fire_b rst avss avss sg13_lv_nmos w=0.15u l=0.13u  $ holds the trigger, so a runt on cmp still gives a whole pulse
 xtp1 pull cmp avdd avdd sg13_lv_pmos w=0.15u l=0.13u
