@@ -31,7 +31,8 @@ At fast_hot the node current other than the detector's reaches 4.1 pA at single 
 the gate tunnelling of the on steering switch and the n-well junctions of the off ones. What moves
 the packet is its mean over the ramp. With a reset switch 0.3 um wide that mean was 1.95 pA at
 fast_hot, against 1.25 pA. The reset switch is now of minimum width (0.15 um), and the mean is
-0.33 pA (``input_leakage``, ``leak_ramp_pa``).
+0.33 pA, and 0.23 pA once the node switches became transmission gates (``input_leakage``,
+``leak_ramp_pa``, fast_hot).
 
 Master and bias branch ratios
 -----------------------------
@@ -186,8 +187,8 @@ both decks past those points, but the next whole run stopped three other runs, a
 6.6 ns at slow_cold. Those loads were taken out again. A hundred Newton iterations a time point
 instead of ten (``itl4``) stopped at the same instants, and the step reported is the minimum step
 over eight, so Newton fails at every step size there. ngspice records no cause and no node. This is
-open: in the run that the README reports, the runs that stop are listed there, and ``packet_10n``
-stands in ``signoff/pending``.
+open: in the run that the README reports, 2 of 15 channel runs stop (fast_hot sample 1 at 17.1 us,
+slow_cold sample 2 at 25.1 us), and ``packet_10n`` stands in ``signoff/pending``.
 
 First packet after wake
 -----------------------
