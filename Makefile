@@ -15,7 +15,7 @@ NGSPICE := ngspice
 all: signoff
 
 setup:
-	python3 -m pip install --quiet --no-cache-dir numpy pytest
+	python3 -m pip install --quiet --no-cache-dir numpy==2.4.6 pytest==8.4.2
 
 test: setup cosim
 	python3 -m pytest -q tests

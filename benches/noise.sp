@@ -1,9 +1,8 @@
 noise: per-packet noise estimate, kTC of the node plus the comparator and ladder at the crossing
 .include $ROOT/benches/supplies.inc
-.param iref=0
-xbias ibias vb vbn vbp sleep sleep_b avdd 0 tally_bias
+xbias ibias vb vbc vbn vbp sleep sleep_b avdd 0 tally_bias
 xtrimdac vreset vref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vtrim sleep sleep_b avdd 0 tally_trimdac
-xinput det iref int vreset vb run run_b cal cal_b avdd 0 tally_input
+xinput det iref int vreset vb vbc run run_b cal cal_b avdd 0 tally_input
 xintegrator int vreset tick hold hold_b avdd 0 tally_integrator
 xcomparator int vtrim cmp vbn vbp sleep sleep_b avdd 0 tally_comparator
 * the one-shot's input gate loads the comparator; its loop has no operating point with the node held
@@ -13,7 +12,7 @@ idet detector 0 0
 vclock_unused clock_control_unused 0 0
 
 * node held at a level through a noiseless resistor, so that the node keeps its own capacitance
-vdrive drive 0 dc 0.8 ac 1
+vdrive drive 0 dc 0.6 ac 1
 rdrive drive int 1g noisy=0
 iprobe 0 int dc 0 ac 1
 
@@ -58,7 +57,7 @@ set node_value = "$&node"
 * comparator trip point with the node driven directly
 alter rdrive resistance = 1m
 alter iprobe acmag = 0
-dc vdrive 0.45 0.65 0.0002
+dc vdrive 0.25 0.45 0.0002
 meas dc coarse when v(cmp)=$half_value cross=1
 let low = coarse - 0.0005
 let high = coarse + 0.0005

@@ -8,7 +8,7 @@ xdp vbp vbp vref vref sg13_lv_pmos w=1u l=2u
 * supplies and levels
 vdd vsup 0 {vdd}
 rdd vsup avdd 10
-vres vres 0 1.05
+vres vres 0 0.85
 rres vres vreset 1k
 xresdec vreset 0 cap_cmim w=10u l=10u
 vsl sleep 0 0
@@ -16,7 +16,7 @@ vslb sleep_b 0 {vdd}
 vhold hold 0 0
 vholdb hold_b 0 {vdd}
 * threshold from a ladder tap; a 200 mV square wave through 2.3 fF kicks it by about 4.6 mV at each edge
-vtap vtap 0 0.55
+vtap vtap 0 0.35
 rtap vtap vtrim 150k
 xdec vtrim 0 cap_cmim w=8u l=8u
 vglitch glitch 0 pulse(0 0.2 0 0.2n 0.2n 4n 16n)
@@ -26,7 +26,7 @@ xkick kick vtrim cap_cmim w=1.2u l=1.2u
 idim int 0 0.1n
 ibright int 0 pwl(0 0 2u 0 2.001u 10n)
 rdet int 0 50g
-.ic v(int)=0.557
+.ic v(int)=0.357
 * the loop
 xint int vreset rst hold hold_b avdd 0 tally_integrator
 xcmp int vtrim cmp vbn vbp sleep sleep_b avdd 0 tally_comparator
@@ -34,7 +34,7 @@ xoneshot cmp rst vbn vbp sleep sleep_b avdd 0 tally_oneshot
 cbridge rst 0 5f
 xwire rst 0 cparasitic c=2f
 ehalf half 0 vsup 0 0.5
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 .control
 set num_threads=1
 save v(int) v(cmp) v(rst) v(half)

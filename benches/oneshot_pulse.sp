@@ -8,7 +8,7 @@ xdp vbp vbp vref vref sg13_lv_pmos w=1u l=2u
 * supplies and levels
 vdd vsup 0 {vdd}
 rdd vsup avdd 10
-vres vres 0 1.05
+vres vres 0 0.85
 rres vres vreset 1k
 vsl sleep 0 pwl(0 0 950n 0 950.2n {vdd})
 vslb sleep_b 0 pwl(0 {vdd} 950n {vdd} 950.2n 0)
@@ -23,12 +23,12 @@ xint int vreset rst hold hold_b avdd 0 tally_integrator
 cbridge rst 0 5f
 xwire rst 0 cparasitic c=2f
 * the comparator shares vbn and vbp in the channel; idle here, on a supply of its own
-vtap vtap 0 0.55
+vtap vtap 0 0.35
 rtap vtap vtrim 150k
 xdec vtrim 0 cap_cmim w=8u l=8u
 xcmp vreset vtrim idle vbn vbp sleep sleep_b vref 0 tally_comparator
 ehalf half 0 vsup 0 0.5
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 .control
 set num_threads=1
 save v(cmp) v(rst) v(half) i(vdd)

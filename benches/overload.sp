@@ -1,10 +1,10 @@
 overload: front end at a detector current far above range keeps counting at the blanking rate
 .include $ROOT/spice/tally_frontend.spice
 .include $ROOT/benches/supplies.inc
-.param iref=10n idet=1u
-xbias ibias vb vbn vbp sleep sleep_b avdd 0 tally_bias
+.param idet=1u
+xbias ibias vb vbc vbn vbp sleep sleep_b avdd 0 tally_bias
 xtrimdac vreset vref t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vtrim sleep sleep_b avdd 0 tally_trimdac
-xfrontend det iref vreset vtrim vb vbn vbp run run_b cal cal_b hold hold_b sleep sleep_b tick avdd 0 tally_frontend
+xfrontend det iref vreset vtrim vb vbc vbn vbp run run_b cal cal_b hold hold_b sleep sleep_b tick avdd 0 tally_frontend
 xwire tick 0 cparasitic c=5f
 idet detector 0 {idet}
 
@@ -35,7 +35,7 @@ rsleep_b high sleep_b 2k
 ven en_source 0 0
 vpd pd_source 0 0
 vstop stop_source 0 0
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
 .control
 set num_threads=1

@@ -1,10 +1,10 @@
 * supply and references with their source impedance
 vavdd avdd_source 0 {vdd}
 ravdd avdd_source avdd 2
-vvreset vreset_source 0 1.05
+vvreset vreset_source 0 0.85
 rvreset vreset_source vreset 100
 cvreset vreset 0 10p
-vvref vref_source 0 0.475
+vvref vref_source 0 0.275
 rvref vref_source vref 100
 cvref vref 0 10p
 
@@ -13,9 +13,8 @@ vbias_rail bias_rail 0 {vdd}
 ibias bias_rail ibias 20n
 rbias bias_rail ibias 10G
 
-* reference current, on from power-up
-iiref iref 0 {iref}
-ciref iref 0 1p
+* reference line: its switch, wire and the column's other taps
+ciref iref 0 0.2p
 riref iref 0 100G
 
 * detector diode, current set by the deck through idet

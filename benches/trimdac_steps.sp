@@ -4,10 +4,10 @@ xload vtrim 0 cparasitic c=3f
 
 * references as the channel bench has them
 vavdd avdd 0 {vdd}
-vvreset vreset_source 0 1.05
+vvreset vreset_source 0 0.85
 rvreset vreset_source vreset 100
 cvreset vreset 0 10p
-vvref vref_source 0 0.475
+vvref vref_source 0 0.275
 rvref vref_source vref 100
 cvref vref 0 10p
 
@@ -45,7 +45,7 @@ let code31_v = taps[31]
 meas tran ladder avg i(vvreset) from=20u to=31u
 meas tran asleep avg i(vvreset) from=33u to=34u
 let ladder_ua = -1e6 * ladder
-let sleep_na = -1e9 * asleep
+let sleep_na = 1e9 * abs(asleep)
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "code0_v = $&code0_v"

@@ -130,3 +130,72 @@ Second review
      - ``pd_na`` adds the mean current that each source delivers and counts a returned current as
        zero.
      - ``tests/test_measure.py`` with a known current from VRESET to VREF; ``pdcurrent``
+
+Revision after the first build
+------------------------------
+
+The first build's figures showed that the integration window sat too close to the supply. The plan
+was revised (VRESET 0.85 V, a PMOS-input comparator, a cascode bias of its own, the reference switched
+in by the bench), and a further reading of the revised plan added R2 to R4. R1 and R5 to R7 come from
+the first build's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - With VRESET at 1.05 V the off PMOS switches are held off by 30 mV at AVDD 1.08 V, and the
+       node leaked 425.6 pA at the fast process and 85 C.
+     - blocker
+     - VRESET 0.85 V and VREF 0.275 V, a PMOS input pair for a common mode of 0.27 to 0.43 V, and
+       node switches that are NMOS only.
+     - ``input_leakage`` at fast_hot and 1.08 V (row ``node_leakage_low_supply``); ``lowcurrent``
+       at fast_hot and 1.08 V (row ``packet_match_low_supply``)
+   * - R2
+     - Five off devices between VRESET and the node leak 3.9 to 6.3 pA together, peaking at the
+       bottom of the ramp.
+     - major
+     - Every device on the node in counting is in ``input_leakage``, which takes the mean of the
+       signed current from 24 points over the ramp. The node and dump switches are single minimum
+       NMOS devices, so no PMOS junction on the node faces the n-well.
+     - ``input_leakage`` (rows ``node_leakage`` and ``node_leakage_low_supply``);
+       ``lowcurrent`` at fast_hot and 1.08 V
+   * - R3
+     - Switched in at the enable, the reference slews its pin before the first trial and the
+       search lands on the wrong code.
+     - major
+     - The bench switches the reference in while ``en`` is high and ``ready`` is low, on a line
+       of 0.2 pF. The controller waits 240 cycles (12 us) before the first trial.
+     - ``input_pin_step`` (row ``reference_settle``); ``channel``, ``lowcurrent`` and ``wake``
+       with the switched reference; ``calibration_time`` at every corner
+   * - R4
+     - Two weak-inversion stages at 4 UT give 0.34 mV/V of drain sensitivity at the pin.
+     - minor
+     - The cascode sits on ``vbc`` from a master of its own, and the node switch holds the
+       cascode drain below the node near VRESET.
+     - ``input_leakage`` (rows ``pin_drain_sensitivity`` and ``di_headroom``); ``wake``
+   * - R5
+     - The trim range ran out at the slow process, and the seeds spanned codes 27 to 31 at
+       slow_cold and 2 to 10 at fast_hot.
+     - major
+     - The spread of the packet over corners was found term by term and the cmim set so that
+       the corners calibrate about mid range.
+     - ``channel`` (row ``trim_margin``, codes 4 to 27 at every corner and seed); the crossing runs
+   * - R6
+     - The first packet after wake was 2.7 to 3.9 % off steady, from a 3 mV kick on ``vb`` and the
+       pin's drain sensitivity.
+     - major
+     - ``vb`` and ``vbc`` have masters of their own fed from IBIAS, and the switched branch has
+       its own master, so nothing on ``vb`` or ``vbc`` is ever switched.
+     - ``wake`` at every corner; ``bias_levels`` (``vb_kick_mv``, ``vbc_kick_mv``); row
+       ``pin_drain_sensitivity``
+   * - R7
+     - Two of 15 ``packet_10n`` runs stopped in ngspice with 'timestep too small'.
+     - major
+     - See ``doc/failures.rst``.
+     - ``packet_10n`` over 15 runs; ``lowcurrent`` at fast_hot and 1.08 V

@@ -244,3 +244,71 @@ search landed on codes 18 (typ), 10 (fast_hot) and 31 (slow_cold), and one slow_
 code above 31 (64002 e- at 31). The cmim is now 10.6 fF, which moves every corner down by about three
 codes. Over five seeds the search now lands on codes 10 to 18 (typ), 27 to 31 (slow_cold) and 2 to
 10 (fast_hot), so the plan's spare of four codes at each end is kept at neither extreme corner.
+
+Revised front end
+=================
+
+The notes below come from the revision after the first build: VRESET 0.85 V, VREF 0.275 V, a
+PMOS-input comparator, a cascode bias of its own and the reference switched in by the bench.
+
+PMOS junctions on the node
+--------------------------
+
+At fast_hot and 1.08 V a minimum PMOS with its gate at AVDD and one terminal on the node gave 1.5 pA
+with the node at 0.27 V: 0.7 pA of channel, 0.6 pA of gate-edge junction and 0.3 pA of gate overlap.
+An off NMOS half, 0.27 V above its gate, gave only 0.2 pA. The node and dump switches are therefore
+single minimum NMOS devices, and the reset switch is the only PMOS left on the node. An NMOS node
+switch with its gate at AVDD still carries 10 nA, because the cascode drain sits below the node near
+VRESET and the switch then acts as a second cascode.
+
+Wide cascode fingers on the node
+--------------------------------
+
+A cascode of twelve 0.15 um fingers (1.8 um in all) drew 5 pA from the node at 0.85 V at fast_hot
+through drain-to-gate tunnelling. The cascode is now one finger, and the ``vbc`` master is nine such
+fingers in series.
+
+Drain sensitivity of wide fingers
+---------------------------------
+
+A 1 um wide finger moves its source 15 to 20 mV per volt of drain at 10 nA even at L = 6 um, so two
+stages of them gave 0.3 to 1.1 mV/V at the detector pin. With 0.15 um fingers for the DI and the
+cascode the pin moves 0.08 to 0.16 mV/V (``input_leakage``, ``det_slope_mv_per_v``).
+
+Reference switch-in kicked vb
+-----------------------------
+
+With DI_ref at 0.15/10 um and a 4 nA master on 1 pF, switching the reference in pulled ``vb`` down
+by 0.28 mV through DI_ref's channel charge. The reference pin was then 0.14 mV from its final level
+12.3 us later at typ, recovering with a time constant of 7 us. The DI is now 6 um long, the ``vb``
+master carries 8 nA, and ``vb`` has 5 pF. ``input_pin_step`` gives 0.008 to 0.017 mV at 12.3 us.
+
+False operating points in the leakage sweep
+-------------------------------------------
+
+With the default gmin, points of the dc sweep in ``input_leakage`` that needed gmin stepping settled
+in a false state: the bias read 10 pA short, ``vbc`` 40 uV low, and the pin slope 0.33 instead of
+0.10 mV/V at typ. With vntol = 1e-10 the slow_cold operating point broke Kirchhoff's current law by
+711 nA. The bench uses gmin = 1e-15 and vntol = 1e-9.
+
+Reset at slow_cold
+------------------
+
+A minimum PMOS reset switch alone from 0.85 V left the node 10 mV short after a 3 ns pulse at
+slow_cold. A 0.3 um PMOS raised the mean node leakage at fast_hot and 1.08 V to 3.4 pA. A minimum
+NMOS half beside the PMOS, driven by an inverter of the reset gate, leaves 2.1 mV after 3 ns and under
+1 mV after 4 ns (``input_pin_step``, ``reset_residual_mv``).
+
+Cut switch leakage in power-down
+--------------------------------
+
+One minimum cut switch in the ``vbp`` branch leaked 0.5 nA at fast_hot in power-down, and
+``bias_levels`` read 20.62 nA against 21. Two in series give 20.25 nA.
+
+Bias splitters at fast_hot
+--------------------------
+
+IBIAS is split into the ``vb`` master, the ``vbc`` master and the switched branch's master by PMOS
+devices with their gates at AVSS and their wells at the ``ibias`` pin, so the split draws nothing
+from AVDD. Single 10 um splitters held ``ibias`` only 1.6 UT above ``vbc`` at fast_hot. Each is now a
+stack of four, since the kit's PCell allows at most L = 10 um.

@@ -4,7 +4,8 @@ module tally_controller #(
   // eight packets less half a trim step (159.44 cycles) plus the tick latency
   // of 2.5 cycles from the release, rounded
   parameter int THRESHOLD = 162,
-  parameter int SETTLE_CYCLES = 20,
+  // the reference pin settles to 0.05 mV in about 11 us on a 0.2 pF line
+  parameter int SETTLE_CYCLES = 240,
   parameter int TRIAL_HOLD_CYCLES = 4,
   parameter int WAKE_CYCLES = 20,
   parameter int FINISH_CYCLES = 4,
@@ -49,7 +50,7 @@ module tally_controller #(
   logic toggle, toggle_capture, toggle_synchronised, toggle_last;
   logic increment, stop_edge;
   logic [17:0] counter;
-  logic [4:0] delay;
+  logic [7:0] delay;
   logic [4:0] trial_bit;
   logic [2:0] ticks;
   logic finished, resume;
@@ -138,7 +139,7 @@ module tally_controller #(
         IDLE: begin
           state <= SETTLE;
           cal_request <= 1'b1;
-          delay <= 5'(SETTLE_CYCLES - 1);
+          delay <= 8'(SETTLE_CYCLES - 1);
         end
 
         SETTLE: begin
@@ -146,9 +147,9 @@ module tally_controller #(
             state <= TRIAL_HOLD;
             trial_bit <= MID_CODE;
             trim <= MID_CODE;
-            delay <= 5'(TRIAL_HOLD_CYCLES - 1);
+            delay <= 8'(TRIAL_HOLD_CYCLES - 1);
           end else begin
-            delay <= delay - 5'd1;
+            delay <= delay - 8'd1;
           end
         end
 
@@ -159,7 +160,7 @@ module tally_controller #(
             counter <= '0;
             ticks <= '0;
           end else begin
-            delay <= delay - 5'd1;
+            delay <= delay - 8'd1;
           end
         end
 
@@ -174,12 +175,12 @@ module tally_controller #(
               cal_request <= 1'b0;
               finished <= 1'b1;
               resume <= 1'b0;
-              delay <= 5'(FINISH_CYCLES - 1);
+              delay <= 8'(FINISH_CYCLES - 1);
             end else begin
               state <= TRIAL_HOLD;
               trim <= searched | (trial_bit >> 1);
               trial_bit <= trial_bit >> 1;
-              delay <= 5'(TRIAL_HOLD_CYCLES - 1);
+              delay <= 8'(TRIAL_HOLD_CYCLES - 1);
             end
           end else begin
             counter <= counter + 18'd1;
@@ -195,8 +196,8 @@ module tally_controller #(
             ready_request <= 1'b1;
             if (!resume) counter <= '0;
           end else begin
-            delay <= delay - 5'd1;
-            if (delay == 5'(RUN_LEAD)) run_request <= 1'b1;
+            delay <= delay - 8'd1;
+            if (delay == 8'(RUN_LEAD)) run_request <= 1'b1;
           end
         end
 
@@ -213,11 +214,11 @@ module tally_controller #(
           if (finished) begin
             state <= RELEASE;
             resume <= 1'b1;
-            delay <= 5'(WAKE_CYCLES - 1);
+            delay <= 8'(WAKE_CYCLES - 1);
           end else begin
             state <= SETTLE;
             cal_request <= 1'b1;
-            delay <= 5'(SETTLE_CYCLES - 1);
+            delay <= 8'(SETTLE_CYCLES - 1);
           end
         end
 

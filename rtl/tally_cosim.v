@@ -10,6 +10,20 @@ module tally_cosim (
   output wire [18:0] out_lines
 );
 
+  wire [4:0] trim, trim_b;
+  wire cal_b, run_b, hold, sleep_b;
+
+  // ngspice finds its operating point before the first evaluation, with every output at 0;
+  // lines that idle high therefore cross as their complement into an inverting bridge
+  assign out_lines[17] = ~trim[4];
+  assign out_lines[16:13] = trim[3:0];
+  assign out_lines[12] = trim_b[4];
+  assign out_lines[11:8] = ~trim_b[3:0];
+  assign out_lines[6] = ~cal_b;
+  assign out_lines[4] = ~run_b;
+  assign out_lines[3] = ~hold;
+  assign out_lines[0] = ~sleep_b;
+
   tally_controller controller (
     .clk(in[4]),
     .en(in[3]),
@@ -18,16 +32,16 @@ module tally_cosim (
     .tick(in[0]),
     .count(out_count),
     .ready(out_lines[18]),
-    .trim(out_lines[17:13]),
-    .trim_b(out_lines[12:8]),
+    .trim(trim),
+    .trim_b(trim_b),
     .cal(out_lines[7]),
-    .cal_b(out_lines[6]),
+    .cal_b(cal_b),
     .run(out_lines[5]),
-    .run_b(out_lines[4]),
-    .hold(out_lines[3]),
+    .run_b(run_b),
+    .hold(hold),
     .hold_b(out_lines[2]),
     .sleep(out_lines[1]),
-    .sleep_b(out_lines[0])
+    .sleep_b(sleep_b)
   );
 
 endmodule

@@ -1,17 +1,18 @@
-.subckt tally_input det iref int vreset vb run run_b cal cal_b avdd avss
+.subckt tally_input det iref int vreset vb vbc run run_b cal cal_b avdd avss
 * detector path
-xm1 det_x vb det avss sg13_lv_nmos w=0.3u l=6u  $ a twelfth of the master, long for a small drain sensitivity
-xm2 det_c vb det_x avss sg13_lv_nmos w=1u l=1u  $ narrow: its drain-to-gate tunnelling, 3.3 pA per um at 1 V and 85 C, is drawn from the node
-xm3 int run_b det_c avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum switch to the node
-xm9 int run det_c avss sg13_lv_nmos w=0.15u l=0.13u  $ carries the current where the node is low at slow_cold and the pmos fades
-xm4 vreset run det_c avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum switch to the dump
+xm1 det_x vb det avss sg13_lv_nmos w=0.15u l=6u  $ one finger of the vb master; 6 um keeps the pin under 60 mV at 0.5 nA at fast_hot and its channel charge small
+xm2 det_c vbc det_x avss sg13_lv_nmos w=0.15u l=4u  $ one finger of the vbc master stack, so the DI drain sits 5 to 7 UT above the pin
+xm3 int run det_c avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum node switch
+xm4 vreset run_b det_c avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum dump switch
 * reference path, a twin of the detector path
-xm5 ref_x vb iref avss sg13_lv_nmos w=0.3u l=6u  $ twin of xm1
-xm6 ref_c vb ref_x avss sg13_lv_nmos w=1u l=1u  $ twin of xm2
-xm7 int cal_b ref_c avdd sg13_lv_pmos w=0.15u l=0.13u  $ twin of xm3
-xm10 int cal ref_c avss sg13_lv_nmos w=0.15u l=0.13u  $ twin of xm9
-xm8 vreset cal ref_c avdd sg13_lv_pmos w=0.15u l=0.13u  $ twin of xm4
-* keep the steering switches at minimum length: a longer gate leaks more in this kit
+xm5 ref_x vb iref avss sg13_lv_nmos w=0.15u l=6u  $ twin of xm1
+xm6 ref_c vbc ref_x avss sg13_lv_nmos w=0.15u l=4u  $ twin of xm2
+xm7 int cal ref_c avss sg13_lv_nmos w=0.15u l=0.13u  $ twin of xm3
+xm8 vreset cal_b ref_c avss sg13_lv_nmos w=0.15u l=0.13u  $ twin of xm4
+* narrow fingers: a 0.15 um finger has a third of the drain sensitivity of a 1 um one, and the
+* cascode's drain-to-gate tunnelling, drawn from the node, grows with its width
+* the switches are nmos only: a pmos half on the node adds about 1 pA of junction and gate current
+* at fast_hot; near VRESET the on switch lets the cascode drain sit a threshold below AVDD instead
 * wire estimates until drawn
 xw1 det_x avss cparasitic c=0.5f
 xw2 det_c avss cparasitic c=1f

@@ -208,6 +208,11 @@ module tally_controller_tb;
              low, high, near_ideal, points, worst_pct, worst_us);
   endtask
 
+  // reset release, settling wait, five trials that each end at the threshold, finish
+  function automatic real search_bound_us();
+    return (3 + dut.SETTLE_CYCLES + 5 * (dut.TRIAL_HOLD_CYCLES + dut.THRESHOLD + 1) + dut.FINISH_CYCLES) * CLOCK_NS / 1000.0;
+  endfunction
+
   task automatic test_reference(input real value, input string name);
     int code;
     real enable_us;
@@ -217,7 +222,7 @@ module tally_controller_tb;
     calibrate(code, enable_us);
     $display("reference %s: code %0d, enable to ready %0.2f us", name, code, enable_us);
     check(code == 31, $sformatf("reference %s gave code %0d", name, code));
-    check(enable_us <= 46.0, $sformatf("reference %s took %0.2f us", name, enable_us));
+    check(enable_us <= search_bound_us(), $sformatf("reference %s took %0.2f us", name, enable_us));
   endtask
 
   task automatic test_stop_phase(input real period_ns, input int frames, input real base_ns, input real slide_ns);
