@@ -312,3 +312,82 @@ IBIAS is split into the ``vb`` master, the ``vbc`` master and the switched branc
 devices with their gates at AVSS and their wells at the ``ibias`` pin, so the split draws nothing
 from AVDD. Single 10 um splitters held ``ibias`` only 1.6 UT above ``vbc`` at fast_hot. Each is now a
 stack of four, since the kit's PCell allows at most L = 10 um.
+
+Comparator speed
+----------------
+
+With a diode-loaded first stage, a push-pull stage that idles at the rail and one inverter starved at
+200 nA, ``comparator_delay`` lagged 17.3 ns at typ. The stage had to slew about 0.45 V on tens of nA,
+and the starved inverter added about 10 ns. Cross-coupled half loads and a current gain of three in
+the stage cut the lag. The first inverter now runs at 0.9 uA at the load's current density and drives
+a minimum output inverter, and the lag is 7.1 to 9.9 ns over the corners and crossings.
+
+Comparator offset over corners
+------------------------------
+
+With the stage idling low, the pull-up mirror worked at 0.1 to 0.7 V more drain voltage than its
+diode, and the fold at up to 0.4 V more. Offsets ran from -8 mV at slow_cold to +14 mV at fast_hot,
+which would have spent about five codes of the trim range. The fold's drain now sits under a cascode
+gated by the tail, and the first inverter's NMOS runs at the load's current density. The offset is
+-2.85 to +3.15 mV (``comparator_delay``, ``offset_mv``).
+
+Comparator mismatch
+-------------------
+
+With NMOS mirror fingers of 0.3 by 0.3 um the offset over 30 seeds at typ was 18 mV sigma, against
+17.2 mV for the first build's comparator. Fingers 0.45 um long give 12.1 mV for 0.5 ns more lag.
+
+Comparator gate current on the node
+-----------------------------------
+
+At fast_hot the input device draws up to 2.5 pA from the node at VRESET. A 1/0.13 um pair gave a mean
+of 0.96 pA over the ramp, and 1.5/0.18 um gave 1.45 pA. The 1/0.3 um pair gives 0.73 pA, and the node
+total with the input stage and the integrator is -0.24 pA (``input_leakage``, fast_hot).
+
+Comparator sleep current
+------------------------
+
+The first sleep scheme drew 32.6 nA at fast_hot, because NMOS devices 0.45 um long leak about 13 nA
+per um with their drain high. Series cuts on the fold, the inverter and the output, and two cuts on
+the tail, bring the settled figure to 3.0 nA. Opening the tail cut kicks ``vbp``, and the bench's
+ideal reference takes about 1 us to recover, so ``comparator_delay`` reads the sleep current 1.9 us
+after sleep.
+
+One-shot latch flip reproduced
+------------------------------
+
+In a loop of comparator, one-shot and integrator at fast_hot, the first build's one-shot gave pulse
+pairs 107 ns apart with ``cmp`` low. Its blanking was only about 107 ns there, because ``late``
+lasted 0.4 ns once ``cmp`` had fallen, so ``armed`` emptied only halfway. The one-shot now has no
+regenerative loop. The trigger fills a delay node at once, a starved sink empties it, and the charge
+on that node holds the pulse, while ``ready`` ends the trigger. The delay node empties ``armed``
+completely.
+
+Operating point with the controller outputs at zero
+---------------------------------------------------
+
+``lowcurrent`` at fast_hot and 1.08 V read a 0.5 nA packet of 52645 e- against 62341 e- at 10 nA, a
+match of 15.6 %. Saving the pins showed the detector pin at -1.6 mV at the start of the run, rising
+to 48 mV by 97 us, against 55 mV settled. ngspice finds the operating point before the co-simulated
+controller is first evaluated, so every control line was at 0 there. The node and dump switches are
+NMOS only, so with ``run`` and ``run_b`` both low the DI had no drain path, and the pin then settled
+with a time constant of about 40 us at 0.5 nA, into the packets. The lines that idle high (``hold``,
+``run_b``, ``cal_b``, ``sleep_b``, ``trim[4]`` and ``trim_b[3:0]``) now leave the d_cosim wrapper as
+their complement and pass an inverting bridge, so the operating point sees the idle state. The pin
+then starts at 55.1 mV.
+
+Time step collapse in the revised loop
+--------------------------------------
+
+The revised loop still stopped with 'timestep too small'. ``loop_packets`` reproduces it in 30 us
+of 10 nA packets, as an inverter output passes its threshold after the step has grown to about 1.7
+ns inside the edge. The node that ngspice names is only the first in netlist order that failed to
+converge: it named ``vbn``, with ``vbn`` ideal it named ``vbp``, and then ``avdd``. With the kit's
+gate tunnelling off in a test copy of the models, none of 8 runs with the detector current and the
+threshold moved slightly stopped, against 7 of 8 with it on. With reltol 1e-4 the nominal runs at
+typ and slow_cold stopped, and so did ``lowcurrent`` at typ (47.1 us, with abstol 1e-13), at fast_hot
+and 1.08 V (132.9 us, with a supply resistance of 0.5 Ohm) and a 0.5 nA loop at slow_cold (21.5 us).
+abstol 1e-13, gmin, chgtol, maxord 1, itl4 50 and a 10 pF decoupling capacitor on AVDD did not
+help. A maximum step of 1 ns left 2 of 8 stopped, trtol 1 left 0 of 8 at slow_cold but 2 of 8 at
+typ. With reltol 1e-5 all nine loop runs at typ and slow_cold finished, the nominal slow_cold run among them,
+for about 5 % more time points. Every deck of the loop and the channel now runs with reltol 1e-5.
