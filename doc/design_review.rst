@@ -115,14 +115,14 @@ Second review
      - At AVDD 1.08 V and 85 C the off PMOS switches are held off by 30 mV, and the node leaks
        hundreds of pA.
      - major
-     - None yet. Measured at the fast process, 1.08 V and 85 C, the mean node leakage over the ramp
-       is 425.6 pA. The item is open in ``signoff/pending``.
+     - Fixed by the revision (R1 and R2 below). The first build measured 425.6 pA at the fast
+       process, 1.08 V and 85 C.
      - ``input_leakage`` at fast_hot and 1.08 V (row ``node_leakage_low_supply``)
    * - S2
      - Both packet rows can pass on the schematic while the extracted front end misses them.
      - major
      - ``channel`` and ``lowcurrent`` take the front end's extracted netlist once it is drawn. Until
-       then ``packet_10n`` and ``packet_match`` stand in ``signoff/pending``.
+       then ``frontend_extracted`` stands in ``signoff/pending``.
      - ``channel`` and ``lowcurrent`` with the drawn front end (not built yet)
    * - S3
      - A power-down sum of signed currents cancels a path from VRESET to VREF.
@@ -160,9 +160,10 @@ the first build's runs.
      - Five off devices between VRESET and the node leak 3.9 to 6.3 pA together, peaking at the
        bottom of the ramp.
      - major
-     - Every device on the node in counting is in ``input_leakage``, which takes the mean of the
-       signed current from 24 points over the ramp. The node and dump switches are single minimum
-       NMOS devices, so no PMOS junction on the node faces the n-well.
+     - Every device on the node in counting, the comparator's input among them, is in
+       ``input_leakage``, which takes the trapezoidal mean of the signed current at 21 points from
+       0.85 to 0.275 V. The node and dump switches are single minimum NMOS devices, so the reset
+       switch is the only PMOS on the node.
      - ``input_leakage`` (rows ``node_leakage`` and ``node_leakage_low_supply``);
        ``lowcurrent`` at fast_hot and 1.08 V
    * - R3
@@ -176,15 +177,17 @@ the first build's runs.
    * - R4
      - Two weak-inversion stages at 4 UT give 0.34 mV/V of drain sensitivity at the pin.
      - minor
-     - The cascode sits on ``vbc`` from a master of its own, and the node switch holds the
-       cascode drain below the node near VRESET.
+     - The DI and the cascode are single 0.15 um fingers, the cascode sits on ``vbc`` from a master
+       of its own, and the DI keeps 4.8 to 7.1 UT.
      - ``input_leakage`` (rows ``pin_drain_sensitivity`` and ``di_headroom``); ``wake``
    * - R5
      - The trim range ran out at the slow process, and the seeds spanned codes 27 to 31 at
        slow_cold and 2 to 10 at fast_hot.
      - major
-     - The spread of the packet over corners was found term by term and the cmim set so that
-       the corners calibrate about mid range.
+     - The node capacitance was measured by parts at each corner (cmim 9.5 to 11.6 fF of a 10.6 fF
+       cell, comparator 3.2 to 5.0 fF, input stage 1.4 to 3.1 fF, reset switch and wire 1.2 to
+       1.4 fF), the comparator's offset over corners cut from -8 to +14 mV to -2.9 to +3.2 mV, and
+       the cmim set to 14.4 fF so that the corners calibrate about mid range.
      - ``channel`` (row ``trim_margin``, codes 4 to 27 at every corner and seed); the crossing runs
    * - R6
      - The first packet after wake was 2.7 to 3.9 % off steady, from a 3 mV kick on ``vb`` and the
@@ -197,5 +200,9 @@ the first build's runs.
    * - R7
      - Two of 15 ``packet_10n`` runs stopped in ngspice with 'timestep too small'.
      - major
-     - See ``doc/failures.rst``.
-     - ``packet_10n`` over 15 runs; ``lowcurrent`` at fast_hot and 1.08 V
+     - Reproduced in ``loop_packets``. The one-shot has no regenerative latch, and every loop and
+       channel deck runs with reltol 1e-5, which finished every run at the three corners. The loop
+       still stops at the fast process and -40 C, a crossing, which stands in
+       ``signoff/pending``.
+     - ``loop_packets`` (rows ``loop_finishes`` and ``loop_one_pulse``); ``packet_10n`` over 15
+       runs; ``lowcurrent`` at fast_hot and 1.08 V

@@ -61,7 +61,9 @@ Off switches at low supply and high temperature
 At AVDD 1.08 V the off PMOS switches, gated at AVDD with a source at VRESET, are held off by 30 mV
 only. ``input_leakage`` at fast_hot and 1.08 V measures a mean node leakage of 425.6 pA over the
 ramp, most of the 0.5 nA signal. This is open after one attempt, with 425.6 pA as its figure. A boost
-of the off level, or a VRESET at least 0.27 V below the lowest AVDD, would fix it.
+of the off level, or a VRESET at least 0.27 V below the lowest AVDD, would fix it. The revision
+lowered VRESET to 0.85 V and made the node switches NMOS only (see the notes on the revised front
+end), and the row is met.
 
 Trim ladder switch tree
 -----------------------
@@ -188,7 +190,8 @@ both decks past those points, but the next whole run stopped three other runs, a
 instead of ten (``itl4``) stopped at the same instants, and the step reported is the minimum step
 over eight, so Newton fails at every step size there. ngspice records no cause and no node. This is
 open: in the run that the README reports, 2 of 15 channel runs stop (fast_hot sample 1 at 17.1 us,
-slow_cold sample 2 at 25.1 us), and ``packet_10n`` stands in ``signoff/pending``.
+slow_cold sample 2 at 25.1 us), and ``packet_10n`` stands in ``signoff/pending``. The revised loop
+reproduced the stop in a short deck, see 'Time step collapse in the revised loop' below.
 
 First packet after wake
 -----------------------
@@ -391,3 +394,12 @@ abstol 1e-13, gmin, chgtol, maxord 1, itl4 50 and a 10 pF decoupling capacitor o
 help. A maximum step of 1 ns left 2 of 8 stopped, trtol 1 left 0 of 8 at slow_cold but 2 of 8 at
 typ. With reltol 1e-5 all nine loop runs at typ and slow_cold finished, the nominal slow_cold run among them,
 for about 5 % more time points. Every deck of the loop and the channel now runs with reltol 1e-5.
+
+Trim range in the revision
+--------------------------
+
+With the cmim kept at 10.6 fF the channel at typ ran out of range at code 0 with a packet of 59282
+e-, because the PMOS input pair and the NMOS-only switches put about 3.5 fF less on the node than the
+first build's devices. At 14.0 fF the search landed on codes 15, 20 and 6 (typ, slow_cold, fast_hot)
+with the first build's short settling wait, and at 14.4 fF with the 12 us wait on code 17 at typ
+(``channel``, nominal runs).
