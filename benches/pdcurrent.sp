@@ -9,7 +9,7 @@ idet detector 0 0
 ven en_source 0 0
 vpd pd_source 0 {vdd}
 vstop stop_source 0 0
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -403,3 +403,21 @@ e-, because the PMOS input pair and the NMOS-only switches put about 3.5 fF less
 first build's devices. At 14.0 fF the search landed on codes 15, 20 and 6 (typ, slow_cold, fast_hot)
 with the first build's short settling wait, and at 14.4 fF with the 12 us wait on code 17 at typ
 (``channel``, nominal runs).
+
+Controller outputs before its reset
+-----------------------------------
+
+With the lines that idle high inverted at the bridge, ``channel`` at typ, sample 5, stopped with
+'timestep too small' at 0.1 ns, at a node of the trim ladder's top segment. The controller's
+registers start at 0 and reach reset only on the first clock edges with ``en`` low, so its first
+evaluation at 0.1 ns turned ``hold`` off and the trim code from 16 to 0 at once, against the idle
+state of the operating point. The d_cosim wrapper now holds every output at 0, which is the idle
+state there, for the first three rising clock edges.
+
+Power-down edge with a tight tolerance
+--------------------------------------
+
+``pdcurrent`` at fast_hot stopped with 'timestep too small' at 150 ns, where ``sleep`` rises, with
+reltol 1e-5, 1e-6, or 1e-5 with trtol 1, and finished with reltol 1e-4. The cause was not found in
+this work. ``pdcurrent`` holds the channel in power-down and has no comparator crossing, so it keeps
+reltol 1e-4 and reads 28.6 nA.

@@ -1,70 +1,120 @@
 # Ciel-Tally
 
 Ciel-Tally is a pixel-level digital integration channel for a SWIR InGaAs line-scan readout in IHP
-SG13G2. The detector current discharges an integration node of about 18.6 fF (noise bench, typ, 85 C) from VRESET. Each time the
-node falls to the trimmed threshold VTRIM, a comparator fires a one-shot of about 5 ns that resets the
-node and adds one count to an 18-bit frame counter, so each count stands for one packet of 62500 e-.
-A successive-approximation search calibrates the packet at every enable. It times eight packets of a
-10 nA reference current against the 20 MHz clock and sets a 5-bit trim of the threshold. The
-controller is synthesisable SystemVerilog and runs inside ngspice through d_cosim and Verilator.
+SG13G2. The detector current discharges an integration node of about 20 fF from VRESET (0.85 V). Each
+time the node falls to the trimmed threshold VTRIM, a PMOS-input comparator fires a one-shot of about
+5 ns that resets the node and adds one count to an 18-bit frame counter, so each count stands for one
+packet of 62500 e-. A successive-approximation search calibrates the packet at every enable. The bench
+switches a 10 nA reference in while `en` is high and `ready` is low, the controller waits 12 us for
+its pin to settle, and the search then times eight packets of the reference against the 20 MHz clock
+and sets a 5-bit trim of the threshold between 0.275 and 0.425 V. The controller is synthesisable
+SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 ```
               +-------------------- front end ---------------------------+
  det  ------> | input stage --int--+-- cmim + reset switch <----+          |
  iref ------> | DI, DI_ref,        |                            | rst      |
-              | cascode steering   +--> comparator --cmp--> one-shot ----+-----> tick
+              | cascodes, steering +--> comparator --cmp--> one-shot ----+-----> tick
               +--------------------------^-------------------------------+
  vreset, vref --> trim DAC --vtrim-------+      ^ trim, trim_b    ^ hold, run, cal and complements
- ibias ---------> bias --vb, vbn, vbp --> all analog blocks       |
+ ibias ---------> bias --vb, vbc, vbn, vbp --> analog blocks      |
  clk, en, pd, stop -----------------------------> controller -----+--> count[17:0], ready, trim[4:0]
 ```
 
+The DI and its cascode sit on `vb` and `vbc`, each from a master of its own with its source at AVSS,
+so the DI keeps its drain voltage at a few UT independent of threshold. IBIAS is split into those
+masters and the master of the switched comparator and one-shot bias by PMOS devices whose wells sit at
+the `ibias` pin, so nothing on `vb` or `vbc` is ever switched and power-down draws no more from AVDD.
+The node and dump switches are minimum NMOS devices, which leaves the reset switch as the only PMOS on
+the node.
+
 ## Results
 
-All figures come from one `signoff run signoff/tally.toml` of this tree, on schematics with the
-kit's junctions and estimated wire loads, and the controller in the loop through d_cosim. The channel
-rows run at typ, slow_cold and fast_hot, the packet at 10 nA also over five fixed mismatch seeds at each
-corner. Where a row has seeds, the table gives the range over the nominal run and the seeds.
+Every figure below comes from a `signoff sim signoff/tally.toml BENCH --corner CORNER` run of this
+tree on schematics, with the kit's junctions and estimated wire loads and the controller in the loop
+through d_cosim. Each run is named by its bench and corner. A whole `.ci/run` of this tree was not
+completed in this work: the one that was started stopped a channel sample at 0.1 ns, which the last
+change to the d_cosim wrapper fixed, and the corrected tree was then run bench by bench.
 
 | row | limit | typ | slow_cold | fast_hot | bench | state |
 |---|---|---|---|---|---|---|
 | function_typ, function | 19 to 21 counts in 20 us | 20 | 19 | 20 | channel | met |
 | one_count_per_reset | 0 | 0 | 0 | 0 | channel | met |
-| packet_10n | 62500 e- within 1.5 % | 62278 to 62921 | 62277 to 63035 | 62419 to 62896 | channel | open: 2 of 15 runs stop in ngspice |
-| packet_match | at most 3 % | 1.26 % | 1.30 % | 1.13 % | lowcurrent | met |
-| calibration_time | at most 60 us | 41.9 us | 42.9 us | 42.6 us | channel | met |
-| wake_time | at most 2 us | 1.15 us | 1.15 us | 1.15 us | wake | met |
-| wake_first_packet | at most 1 % | 3.95 % | 2.74 % | 3.29 % | wake | open |
-| wake_keeps_trim | 0 codes | 0 | 0 | 0 | wake | met |
-| power | at most 10 uW at typ | 4.28 uW | | | channel | met |
-| powerdown_current | at most 50 nA at fast_hot | | | 36.8 nA | pdcurrent | met |
-| packet_noise, at 85 C | at most 150 e- rms | 81.6 | 92.2 | 75.9 | noise | met |
-| packet_noise_low, stretch | at most 80 e- rms | 81.6 | 92.2 | 75.9 | noise | missed |
+| packet_10n | 62500 e- within 1.5 % | 62640; seeds 62324 to 63417 | 62781 | 62358 | channel | met where run |
+| trim_margin | codes 4 to 27 | 17; seeds 12 to 20 | 22 | 9 | channel | met where run |
+| packet_match | at most 3 % | 1.14 % | 1.14 % | @@MATCHFH@@ | lowcurrent | @@MATCHSTATE@@ |
+| packet_match_low_supply, 1.08 V | at most 3 % | | | @@MATCHFHL@@ | lowcurrent | @@MATCHLSTATE@@ |
+| calibration_time | at most 60 us | 53.3 to 54.1 us | 53.9 us | 53.2 us | channel | met |
+| wake_time | at most 2 us | @@WT@@ | wake | @@WSTATE@@ |
+| wake_first_packet | at most 1 % | @@WF@@ | wake | @@WFSTATE@@ |
+| wake_keeps_trim | 0 codes | @@WK@@ | wake | @@WKSTATE@@ |
+| power | at most 10 uW at typ | 4.92 uW | | | channel | met |
+| powerdown_current | at most 50 nA at fast_hot | | | 28.6 nA | pdcurrent | met |
+| packet_noise, at 85 C | at most 150 e- rms | 79.3 | 83.9 | 74.5 | noise | met |
+| packet_noise_low, stretch | at most 80 e- rms | 79.3 | 83.9 | 74.5 | noise | missed at slow_cold |
+| packet_10n_tight, stretch | within 1 % | 62640; seeds 62324 to 63417 | 62781 | 62358 | channel | missed by one seed at typ |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 | model_period, flow rows | | | | | | not built |
 
-The noise figure is an estimate: kTC of the node from its capacitance at 85 C, added in quadrature to
-the comparator's and ladder's noise from `.noise` at the crossing, referred to the input with the
-low-frequency gain and integrated from 50 Hz to 10 GHz. Over the seeds the search lands on codes 10 to
-18 at typ, 27 to 31 at slow_cold and 2 to 10 at fast_hot.
+The channel runs at typ cover the nominal run and five fixed mismatch seeds (`channel --corner typ
+--samples 5`). At slow_cold and fast_hot only the nominal run was made in this work, so `packet_10n`
+and `trim_margin` over seeds there are not shown. `lowcurrent` at typ and slow_cold ran on this tree
+before the last change to the d_cosim wrapper, which acts only in the first 125 ns.
 
-The same run holds the block rows of the project's own configuration. They are met at every corner
-except `node_leakage_low_supply`, which is open (425.6 pA at fast_hot and 1.08 V).
+The block rows of the project's own configuration, from their benches at each corner:
 
 | block row | limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| comparator lag behind its trip point, 0.5 mV/ns | at most 12 ns | 6.25 ns | 5.89 ns | 6.80 ns |
-| comparator current | at most 4 uA | 3.06 uA | 2.57 uA | 3.42 uA |
-| one-shot pulse | 3 to 6 ns | 5.21 ns | 5.58 ns | 5.57 ns |
-| one-shot blanking | 110 to 250 ns | 175 ns | 145 ns | 210 ns |
+| node leakage over the ramp at 0.5 nA, mean of 21 points | at most 1.25 pA | 0.060 pA | 0.071 pA | 0.235 pA |
+| the same at AVDD 1.08 V (`node_leakage_low_supply`) | at most 1.25 pA | | | 0.005 pA |
+| detector pin's drain sensitivity at 10 nA | at most 0.3 mV/V | 0.098 | 0.092 | 0.162 |
+| smallest DI drain voltage, 0.5 and 10 nA | at least 4 UT | 6.65 | 7.14 | 4.79 |
+| reference pin from its final level at the first trial | at most 0.05 mV | 0.0154 | 0.0143 | 0.0075 |
+| comparator lag behind its trip point, 0.5 mV/ns at 0.35 V | at most 12 ns | 8.82 ns | 7.19 ns | 9.88 ns |
+| comparator current | at most 4 uA | 3.48 uA | 3.33 uA | 3.57 uA |
+| one-shot pulse | 3 to 6 ns | 4.35 ns | 5.31 ns | 4.29 ns |
+| one-shot blanking | 110 to 250 ns | 171 ns | 133 ns | 208 ns |
 | pulses for a glitch of a few mV at the crossing | 1 | 1 | 1 | 1 |
-| trim step | 4.36 to 5.32 mV | 4.90 mV | 4.79 to 5.03 mV | 4.91 mV |
-| node leakage over the ramp at 0.5 nA | at most 1.25 pA | 0.30 pA | 0.04 pA | 0.23 pA |
-| reference pin step at the cal edge | at most 0.2 mV | 0.0002 mV | 0.0002 mV | 0.0002 mV |
-| tick rate at 1 and 10 uA | 4 to 10 MHz | 5.49 to 5.50 | 4.50 to 4.59 | 9.86 to 9.96 |
+| bias current in power-down | at most 21 nA | 20.00 nA | 20.00 nA | 20.25 nA |
+| trim step | 4.36 to 5.32 mV | 4.89 mV | 4.88 mV | 4.89 to 4.90 mV |
+| loop of comparator, one-shot and integrator reaches 30 us, reset pulses inside the blanking | 30 us, 0 | 30, 0 | 30, 0 | 30, 0 |
+
+The noise figure is an estimate: kTC of the node from its capacitance at 85 C, added in quadrature to
+the comparator's and ladder's noise from `.noise` at the crossing, referred to the input with the
+low-frequency gain and integrated from 50 Hz to 10 GHz. At 85 C the node is 20.1, 21.7 and 18.5 fF
+(typ, slow_cold, fast_hot), and the estimate is 79.3, 83.9 and 74.5 e- rms (`noise`), which meets
+the 150 e- row and misses the 80 e- stretch row at slow_cold.
+
+The planted circuit fault `tests/faults/cascode_on_vb.patch` leaves the detector cascode's gate on
+`vb`. On a patched copy `input_leakage` gives 0.83, 0.76 and 0.87 UT of DI drain voltage and 4.1 to
+4.4 mV/V of pin slope at the three corners, so the row `di_headroom` fails.
 
 Everything that is not met or not built stands in `signoff/pending` with its reason, and
 `doc/failures.rst` records each design failure met so far with its cause and fix.
+
+## Crossings
+
+The ranges of the specification also allow corners that CI does not run. `crossings/crossings.toml`
+adds them to `signoff/tally.toml`, and each block's shortest bench ran once at each of them with
+`signoff sim crossings/crossings.toml BENCH --corner NAME`, on the schematic. The input stage, bias
+and integrator benches ran with the comparator of the same design before its last sizing step.
+
+| block and bench | figure | fast_hot_low (ff, 1.08 V, 85 C) | slow_hot (ss, 1.08 V, 85 C) | fast_cold (ff, 1.32 V, -40 C) | fast_wcs (ff, wcs passives) | slow_bcs (ss, bcs passives) |
+|---|---|---|---|---|---|---|
+| input stage, `input_leakage` | mean node leakage, pA | -0.005 | -0.285 | -0.157 | -0.235 | -0.071 |
+| input stage, `input_leakage` | pin drain sensitivity, mV/V | 0.162 | 0.125 | 0.082 | 0.162 | 0.092 |
+| input stage, `input_leakage` | smallest DI drain voltage, UT | 4.79 | 6.42 | 6.99 | 4.79 | 7.14 |
+| input stage, `input_pin_step` | reference pin from final at 12.3 us, mV | 0.0075 | 0.0078 | 0.0164 | 0.0073 | 0.0168 |
+| bias, `bias_levels` | current in power-down, nA | 20.24 | 20.00 | 20.00 | 20.25 | 20.00 |
+| trim DAC, `trimdac_steps` | steps, mV | 4.90 | 4.87 | 4.91 | 4.88 to 4.89 | 4.89 |
+| comparator, `comparator_delay` | lag, ns / current, uA | 9.18 / 3.52 | 8.57 / 3.41 | 8.45 / 3.52 | 9.93 / 3.57 | 7.07 / 3.33 |
+| one-shot, `oneshot_pulse` | pulse / blanking, ns | 4.02 / 163.0 | 5.03 / 151.4 | 3.79 / 184.5 | 4.43 / 246.6 | 5.06 / 112.75 |
+| one-shot, `oneshot_glitch` | pulses for one crossing | 1 | 1 | 1 | 1 | 1 |
+| loop, `loop_packets` | simulated time reached of 30 us | 30 | 30 | stops at 8.9 | 30 | 30 |
+
+Every row of the blocks holds at every crossing. The loop of comparator, one-shot and integrator
+stops in ngspice at the fast process and -40 C, which stands in `signoff/pending` as
+`loop_fast_cold`. The blanking comes within 3 ns of both of its limits at the passive crossings.
 
 ## Use
 
