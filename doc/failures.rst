@@ -214,7 +214,10 @@ sensitivity: a higher cascode bias than ``vb``, a second cascode, or a gain-boos
 these is built yet, and the row is open after three attempts. Attempt 1, with 200 fF on ``vbn``: 7.1
 % at typ, 21.0 % at slow_cold, 2.7 % at fast_hot. Attempt 2, the trial ``vbc``: 6.8 % at typ. Attempt
 3, without the capacitor on ``vbn``: 3.95 % at typ, 2.74 % at slow_cold and 3.29 % at fast_hot in the
-run that the README reports, so the best figure is 2.74 %.
+run that the README reports, so the best figure is 2.74 %. The revision gave the cascode its own bias ``vbc``, fed
+``vb``, ``vbc`` and the switched branch from masters of their own, and narrowed the DI and the cascode
+to single 0.15 um fingers. ``wake`` then gives 0.25, 0.014 and 0.004 % (typ, slow_cold, fast_hot), and
+the row is met.
 
 Pins left unsettled by the operating point
 ------------------------------------------
@@ -401,8 +404,8 @@ Trim range in the revision
 With the cmim kept at 10.6 fF the channel at typ ran out of range at code 0 with a packet of 59282
 e-, because the PMOS input pair and the NMOS-only switches put about 3.5 fF less on the node than the
 first build's devices. At 14.0 fF the search landed on codes 15, 20 and 6 (typ, slow_cold, fast_hot)
-with the first build's short settling wait, and at 14.4 fF with the 12 us wait on code 17 at typ
-(``channel``, nominal runs).
+with the first build's short settling wait, and at 14.4 fF with the 12 us wait on codes 17, 22 and 9, and 12 to 20 over five seeds at typ
+(``channel``). The seeds at slow_cold and fast_hot were not run in this work.
 
 Controller outputs before its reset
 -----------------------------------

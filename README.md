@@ -43,11 +43,11 @@ change to the d_cosim wrapper fixed, and the corrected tree was then run bench b
 | packet_10n | 62500 e- within 1.5 % | 62640; seeds 62324 to 63417 | 62781 | 62358 | channel | met where run |
 | trim_margin | codes 4 to 27 | 17; seeds 12 to 20 | 22 | 9 | channel | met where run |
 | packet_match | at most 3 % | 1.14 % | 1.14 % | @@MATCHFH@@ | lowcurrent | @@MATCHSTATE@@ |
-| packet_match_low_supply, 1.08 V | at most 3 % | | | @@MATCHFHL@@ | lowcurrent | @@MATCHLSTATE@@ |
+| packet_match_low_supply, 1.08 V | at most 3 % | | | 1.45 % | lowcurrent | met |
 | calibration_time | at most 60 us | 53.3 to 54.1 us | 53.9 us | 53.2 us | channel | met |
-| wake_time | at most 2 us | @@WT@@ | wake | @@WSTATE@@ |
-| wake_first_packet | at most 1 % | @@WF@@ | wake | @@WFSTATE@@ |
-| wake_keeps_trim | 0 codes | @@WK@@ | wake | @@WKSTATE@@ |
+| wake_time | at most 2 us | 1.15 us | 1.15 us | 1.15 us | wake | met |
+| wake_first_packet | at most 1 % | 0.25 % | 0.014 % | 0.004 % | wake | met |
+| wake_keeps_trim | 0 codes | 0 | 0 | 0 | wake | met |
 | power | at most 10 uW at typ | 4.92 uW | | | channel | met |
 | powerdown_current | at most 50 nA at fast_hot | | | 28.6 nA | pdcurrent | met |
 | packet_noise, at 85 C | at most 150 e- rms | 79.3 | 83.9 | 74.5 | noise | met |
@@ -77,6 +77,8 @@ The block rows of the project's own configuration, from their benches at each co
 | pulses for a glitch of a few mV at the crossing | 1 | 1 | 1 | 1 |
 | bias current in power-down | at most 21 nA | 20.00 nA | 20.00 nA | 20.25 nA |
 | trim step | 4.36 to 5.32 mV | 4.89 mV | 4.88 mV | 4.89 to 4.90 mV |
+| tick rate at 1 and 10 uA | 4 to 10 MHz | 5.05 | 6.35 | 4.72 |
+| last tick of 3 us at 1 and 10 uA | at least 2.7 us | 2.90 us | 2.97 us | 2.87 us |
 | loop of comparator, one-shot and integrator reaches 30 us, reset pulses inside the blanking | 30 us, 0 | 30, 0 | 30, 0 | 30, 0 |
 
 The noise figure is an estimate: kTC of the node from its capacitance at 85 C, added in quadrature to
@@ -132,33 +134,38 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 While designing, `signoff sim signoff/tally.toml BENCH --corner typ --samples 0` runs one bench at one
 corner.
 
-The machine must also carry ngspice 45, Verilator 5, Icarus Verilog and the ihp-sg13g2 kit under
-`$PDK_ROOT`. `.ci/run` checks for each of them and fails when one is missing.
+`.ci/run` installs make, Icarus Verilog and Verilator from Debian's packages where the machine lacks
+them, and `make setup` installs numpy 2.4.6 and pytest 8.4.2. ngspice 45 with its d_cosim code model
+and the ihp-sg13g2 kit under `$PDK_ROOT` must come with the machine, and `.ci/run` fails with a
+message that names the one that is missing.
 
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, listed in `signoff/tally.toml`. The channel decks
-run the whole circuit with the controller and write waveforms that `measure/` turns into figures.
-CPU times are the user time of one `signoff sim signoff/tally.toml BENCH --corner typ --samples 0` on
-this machine. No run exceeds 8 minutes of one core. One whole `signoff run` took 8 min 45 s on
-8 cores.
+run the whole circuit with the controller and write waveforms that `measure/` turns into figures. The
+loop and channel decks run with gear integration, reltol 1e-5 and a 5 ns maximum step (see
+`doc/failures.rst`). CPU times are the user time of one `signoff sim signoff/tally.toml BENCH --corner
+typ --samples 0` in this work. The long runs shared the 8 cores with six to nine other simulations,
+which inflates them, and `lowcurrent` passes the limit of 8 minutes of one core, which stands in
+`signoff/pending`. A whole `signoff run` was not timed for this tree.
 
 | bench | what it runs | simulated | CPU at typ |
 |---|---|---|---|
-| channel | enable, calibration, a 20 us frame at 10 nA | 67 us | 171 s |
-| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 218 us | 310 s |
-| wake | calibration, steady packets, power-down, wake | 62 us | 153 s |
-| pdcurrent | power-down in the dark | 4 us | 7.5 s |
-| noise | node capacitance, comparator trip point, `.noise` | no transient | 9.5 s |
+| channel | enable, reference settling, calibration, a 20 us frame at 10 nA | 78 us | 328 to 577 s |
+| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 229 us | about 1000 s |
+| wake | calibration, steady packets, power-down, wake | 71 us | 475 s |
+| pdcurrent | power-down in the dark | 4 us | 10.8 s (fast_hot) |
+| noise | node capacitance, comparator trip point, `.noise` | no transient | 19.6 s |
 | logic | controller bench and reset test in Icarus | 12.2 ms | 4.3 s |
-| overload | front end at 1 and 10 uA | 3 us each | 88 s each |
-| trimdac_steps | every code of the ladder, and sleep | 34 us | 43 s |
-| comparator_delay | trip point, 0.5 mV/ns ramps at three thresholds | 1.4 us | 21 s |
-| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 13 s |
-| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 24 s |
-| input_pin_step | pin steps at the cal and run edges | 24 us | 1.9 s |
-| input_leakage | node leakage, pin levels and headroom | DC | 2.1 s |
-| bias_levels | bias levels and branch currents, sleep current | DC | 1.3 s |
+| overload | front end at 1 and 10 uA | 3 us each | 389 s for both |
+| loop_packets | comparator, one-shot and integrator, 10 nA packets | 30 us | 40.3 s |
+| trimdac_steps | every code of the ladder, and sleep | 34 us | 59.4 s |
+| comparator_delay | trip points, 0.5 mV/ns ramps from VRESET at three thresholds | 3.3 and 2 x 1.3 us | 24.1 s |
+| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 20.3 s |
+| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 43.8 s |
+| input_pin_step | pin steps at the cal and run edges, reference switch-in, reset from 0.27 V | 24 and 44 us | 7.9 s |
+| input_leakage | node leakage, pin slope and headroom, node capacitance | DC and AC | 7.1 s |
+| bias_levels | bias levels and branch currents, sleep current, kicks on vb and vbc | 10 us | 3.0 s |
 
 The benches clock the controller from an event-domain oscillator rather than an analog source with
 200 ps edges, because the clock reaches only the controller and an analog clock costs about 40 time
@@ -174,5 +181,6 @@ points a cycle over the whole circuit. This stands in `signoff/pending`.
 | `measure/` | figures from the channel decks' waveforms, run by signoff after each deck |
 | `tb/` | the controller bench and the reset test, in Icarus |
 | `signoff/` | `tally.toml`, the copy of the locked limits, and `pending` |
-| `tests/` | tests of the measurement code, with their inputs in `cases/` |
+| `crossings/` | `crossings.toml`, the corners that the ranges allow and CI does not run |
+| `tests/` | tests of the measurement code, with their inputs in `cases/`, and planted faults in `faults/` |
 | `doc/` | `design_review.rst` and `failures.rst` |
