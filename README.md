@@ -42,7 +42,7 @@ change to the d_cosim wrapper fixed, and the corrected tree was then run bench b
 | one_count_per_reset | 0 | 0 | 0 | 0 | channel | met |
 | packet_10n | 62500 e- within 1.5 % | 62640; seeds 62324 to 63417 | 62781 | 62358 | channel | met where run |
 | trim_margin | codes 4 to 27 | 17; seeds 12 to 20 | 22 | 9 | channel | met where run |
-| packet_match | at most 3 % | 1.14 % | 1.14 % | @@MATCHFH@@ | lowcurrent | @@MATCHSTATE@@ |
+| packet_match | at most 3 % | 1.14 % | 1.14 % | 1.61 % | lowcurrent | met |
 | packet_match_low_supply, 1.08 V | at most 3 % | | | 1.45 % | lowcurrent | met |
 | calibration_time | at most 60 us | 53.3 to 54.1 us | 53.9 us | 53.2 us | channel | met |
 | wake_time | at most 2 us | 1.15 us | 1.15 us | 1.15 us | wake | met |
