@@ -405,7 +405,14 @@ With the cmim kept at 10.6 fF the channel at typ ran out of range at code 0 with
 e-, because the PMOS input pair and the NMOS-only switches put about 3.5 fF less on the node than the
 first build's devices. At 14.0 fF the search landed on codes 15, 20 and 6 (typ, slow_cold, fast_hot)
 with the first build's short settling wait, and at 14.4 fF with the 12 us wait on codes 17, 22 and 9, and 12 to 20 over five seeds at typ
-(``channel``). The seeds at slow_cold and fast_hot were not run in this work.
+(``channel``), 17 to 25 at slow_cold and 5 to 11 at fast_hot.
+
+Packet of one seed at slow_cold
+-------------------------------
+
+Over five seeds at each corner the packet at 10 nA lies from 62262 to 63417 e-, except slow_cold
+sample 1, which gives 63548 e- (+1.68 %) on code 17 against the 1.5 % row. Its cause is not found
+yet. This is attempt 1, and ``packet_10n`` stands in ``signoff/pending`` with this figure.
 
 Controller outputs before its reset
 -----------------------------------

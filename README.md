@@ -40,8 +40,8 @@ change to the d_cosim wrapper fixed, and the corrected tree was then run bench b
 |---|---|---|---|---|---|---|
 | function_typ, function | 19 to 21 counts in 20 us | 20 | 19 | 20 | channel | met |
 | one_count_per_reset | 0 | 0 | 0 | 0 | channel | met |
-| packet_10n | 62500 e- within 1.5 % | 62640; seeds 62324 to 63417 | 62781 | 62358 | channel | met where run |
-| trim_margin | codes 4 to 27 | 17; seeds 12 to 20 | 22 | 9 | channel | met where run |
+| packet_10n | 62500 e- within 1.5 % | 62640; seeds 62324 to 63417 | 62781; seeds 62263 to 63548 | 62358; seeds 62406 to 62714 | channel | open: slow_cold sample 1 |
+| trim_margin | codes 4 to 27 | 17; seeds 12 to 20 | 22; seeds 17 to 25 | 9; seeds 5 to 11 | channel | met |
 | packet_match | at most 3 % | 1.14 % | 1.14 % | 1.61 % | lowcurrent | met |
 | packet_match_low_supply, 1.08 V | at most 3 % | | | 1.45 % | lowcurrent | met |
 | calibration_time | at most 60 us | 53.3 to 54.1 us | 53.9 us | 53.2 us | channel | met |
@@ -52,13 +52,12 @@ change to the d_cosim wrapper fixed, and the corrected tree was then run bench b
 | powerdown_current | at most 50 nA at fast_hot | | | 28.6 nA | pdcurrent | met |
 | packet_noise, at 85 C | at most 150 e- rms | 79.3 | 83.9 | 74.5 | noise | met |
 | packet_noise_low, stretch | at most 80 e- rms | 79.3 | 83.9 | 74.5 | noise | missed at slow_cold |
-| packet_10n_tight, stretch | within 1 % | 62640; seeds 62324 to 63417 | 62781 | 62358 | channel | missed by one seed at typ |
+| packet_10n_tight, stretch | within 1 % | 62640; seeds 62324 to 63417 | 62781; seeds 62263 to 63548 | 62358; seeds 62406 to 62714 | channel | missed by one seed at typ and one at slow_cold |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 | model_period, flow rows | | | | | | not built |
 
-The channel runs at typ cover the nominal run and five fixed mismatch seeds (`channel --corner typ
---samples 5`). At slow_cold and fast_hot only the nominal run was made in this work, so `packet_10n`
-and `trim_margin` over seeds there are not shown. `lowcurrent` at typ and slow_cold ran on this tree
+The channel runs cover the nominal run and five fixed mismatch seeds at each corner (`channel --corner
+CORNER --samples 5`). `lowcurrent` at typ and slow_cold ran on this tree
 before the last change to the d_cosim wrapper, which acts only in the first 125 ns.
 
 The block rows of the project's own configuration, from their benches at each corner:
