@@ -189,7 +189,7 @@ both decks past those points, but the next whole run stopped three other runs, a
 6.6 ns at slow_cold. Those loads were taken out again. A hundred Newton iterations a time point
 instead of ten (``itl4``) stopped at the same instants, and the step reported is the minimum step
 over eight, so Newton fails at every step size there. ngspice records no cause and no node. This is
-open: in the run that the README reports, 2 of 15 channel runs stop (fast_hot sample 1 at 17.1 us,
+open: in the first build's whole signoff run, 2 of 15 channel runs stop (fast_hot sample 1 at 17.1 us,
 slow_cold sample 2 at 25.1 us), and ``packet_10n`` stands in ``signoff/pending``. The revised loop
 reproduced the stop in a short deck, see 'Time step collapse in the revised loop' below.
 
@@ -214,7 +214,7 @@ sensitivity: a higher cascode bias than ``vb``, a second cascode, or a gain-boos
 these is built yet, and the row is open after three attempts. Attempt 1, with 200 fF on ``vbn``: 7.1
 % at typ, 21.0 % at slow_cold, 2.7 % at fast_hot. Attempt 2, the trial ``vbc``: 6.8 % at typ. Attempt
 3, without the capacitor on ``vbn``: 3.95 % at typ, 2.74 % at slow_cold and 3.29 % at fast_hot in the
-run that the README reports, so the best figure is 2.74 %. The revision gave the cascode its own bias ``vbc``, fed
+first build's whole signoff run, so the best figure was 2.74 %. The revision gave the cascode its own bias ``vbc``, fed
 ``vb``, ``vbc`` and the switched branch from masters of their own, and narrowed the DI and the cascode
 to single 0.15 um fingers. ``wake`` then gives 0.25, 0.014 and 0.004 % (typ, slow_cold, fast_hot), and
 the row is met.
