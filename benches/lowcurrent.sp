@@ -15,7 +15,8 @@ vstop stop_source 0 0
 .control
 set num_threads=1
 save en ready xdut.tick vsense#branch
-tran 5n 229u 0 5n
+* the 0.5 nA ramps take a 20 ns step; in the 10 nA packets the tolerance, not this limit, sets it
+tran 5n 229u 0 20n
 let rst = v(xdut.tick)
 let idet = i(vsense)
 set wr_singlescale

@@ -40,7 +40,7 @@ vstop stop_source 0 0
 .control
 set num_threads=1
 save tick avdd_source
-tran 0.2n 3u
+tran 0.2n 3u 0 2n
 let vdd = v(avdd_source)
 let half = vdd[0] / 2
 meas tran first when v(tick)=$&half rise=1

@@ -162,8 +162,8 @@ the first build's runs.
      - major
      - Every device on the node in counting, the comparator's input among them, is in
        ``input_leakage``, which takes the trapezoidal mean of the signed current at 21 points from
-       0.85 to 0.275 V. The node and dump switches are single minimum NMOS devices, so the reset
-       switch is the only PMOS on the node.
+       0.85 to 0.275 V. The select and dump switches are minimum NMOS devices, and the two paths
+       join on one minimum NMOS node device, so the reset switch is the only PMOS on the node.
      - ``input_leakage`` (rows ``node_leakage`` and ``node_leakage_low_supply``);
        ``lowcurrent`` at fast_hot and 1.08 V
    * - R3

@@ -407,12 +407,35 @@ first build's devices. At 14.0 fF the search landed on codes 15, 20 and 6 (typ, 
 with the first build's short settling wait, and at 14.4 fF with the 12 us wait on codes 17, 22 and 9, and 12 to 20 over five seeds at typ
 (``channel``), 17 to 25 at slow_cold and 5 to 11 at fast_hot.
 
-Packet of one seed at slow_cold
--------------------------------
+Calibration transfer between the two paths
+------------------------------------------
 
-Over five seeds at each corner the packet at 10 nA lies from 62262 to 63417 e-, except slow_cold
-sample 1, which gives 63548 e- (+1.68 %) on code 17 against the 1.5 % row. Its cause is not found
-yet. This is attempt 1, and ``packet_10n`` stands in ``signoff/pending`` with this figure.
+Over five seeds at each corner the packet at 10 nA lay from 62262 to 63417 e-, except slow_cold
+sample 1, which gave 63548 e- (+1.68 %) on code 17 against the 1.5 % row. Its tick times in
+``channel`` show the search working as designed: eight reference packets took 1.0058 us each at code
+17 and 0.9950 us at code 18. The detector path then counted at 1.0182 us on code 17, 1.23 % slower
+than the reference path at the same code.
+
+Each path had its own minimum NMOS node switch with its gate at AVDD. Near VRESET that switch runs
+as a second cascode, so the cascode drain behind it stops following the node and waits about a
+threshold below AVDD until the node comes down to it. The charge of that drain (its junctions and a
+1 fF wire estimate) enters the packet only below that level, and the level carries the switch's
+threshold mismatch. The calibration times the reference path and counts on the detector path, so the
+two switches' mismatch moved the packet. At fast_hot the level lies above VRESET, which is why the
+seeds spread least there.
+
+Cutting the wire estimate of that drain to 0.1 fF, as a shared diffusion, left a gap of 0.52 % and a
+packet of 63095 e- at slow_cold sample 1, but nominal runs at typ and fast_hot then searched to
+codes 13 and 4: the drain no longer pinned at slow_cold moved the corners apart by about four codes,
+which the trim margin could not hold. A longer node switch would halve the mismatch, but its gate
+current at AVDD gave a node leakage of 9.6 and 4.0 pA at typ and 109 and 45 pA at fast_hot (1 and
+0.5 um). Instead both select switches now join on one node device, a minimum NMOS with its gate at
+AVDD, common to both paths. The level where the joined wire stops following the node is the same in
+calibration and counting, and only the shared diffusion of each cascode drain (0.1 fF of wire) still
+depends on its own switch. Slow_cold sample 1 now counts at 1.0099 us against 1.0066 us on the
+reference path at code 22 (0.33 %), a packet of 63030 e-. Nominal runs search to codes 19, 22 and 12
+(typ, slow_cold, fast_hot). ``input_leakage`` gives 0.81 pA at fast_hot, 0.11 pA at fast_hot and
+1.08 V and 0.07 pA at slow_cold, against 1.25 pA.
 
 Controller outputs before its reset
 -----------------------------------

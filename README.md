@@ -25,8 +25,9 @@ The DI and its cascode sit on `vb` and `vbc`, each from a master of its own with
 so the DI keeps its drain voltage at a few UT independent of threshold. IBIAS is split into those
 masters and the master of the switched comparator and one-shot bias by PMOS devices whose wells sit at
 the `ibias` pin, so nothing on `vb` or `vbc` is ever switched and power-down draws no more from AVDD.
-The node and dump switches are minimum NMOS devices, which leaves the reset switch as the only PMOS on
-the node.
+Each path's select and dump switches are minimum NMOS devices. The two paths join on one minimum NMOS
+node device with its gate at AVDD, so the level where their drains stop following the node is the
+same in calibration and in counting. The reset switch is the only PMOS on the node.
 
 ## Results
 
@@ -102,7 +103,7 @@ and integrator benches ran with the comparator of the same design before its las
 
 | block and bench | figure | fast_hot_low (ff, 1.08 V, 85 C) | slow_hot (ss, 1.08 V, 85 C) | fast_cold (ff, 1.32 V, -40 C) | fast_wcs (ff, wcs passives) | slow_bcs (ss, bcs passives) |
 |---|---|---|---|---|---|---|
-| input stage, `input_leakage` | mean node leakage, pA | -0.005 | -0.285 | -0.157 | -0.235 | -0.071 |
+| input stage, `input_leakage` | mean node leakage, pA | -0.113 | -0.275 | -0.328 | -0.812 | -0.074 |
 | input stage, `input_leakage` | pin drain sensitivity, mV/V | 0.162 | 0.125 | 0.082 | 0.162 | 0.092 |
 | input stage, `input_leakage` | smallest DI drain voltage, UT | 4.79 | 6.42 | 6.99 | 4.79 | 7.14 |
 | input stage, `input_pin_step` | reference pin from final at 12.3 us, mV | 0.0075 | 0.0078 | 0.0164 | 0.0073 | 0.0168 |
