@@ -32,7 +32,8 @@ xoneshot cmp rst vbn vbp sleep sleep_b avdd 0 tally_oneshot
 cbridge rst 0 5f
 xwire rst 0 cparasitic c=2f
 ehalf half 0 avdd_source 0 0.5
-.options method=gear reltol=1e-5
+* the channel decks run with trtol 1, which ngspice sets wherever an XSPICE device is present
+.options method=gear reltol=1e-5 trtol=1
 .control
 set num_threads=1
 save v(int) v(cmp) v(rst) v(half)
@@ -45,11 +46,11 @@ echo "finished_us = $&finished_us"
 let stamp = time[1,last]
 let high = v(rst) gt v(half)
 let rising = (high[1,last] - high[0,last-1]) gt 0
-let packets = mean(rising) * last
+let packets = floor(mean(rising) * last + 0.5)
 echo "packets = $&packets"
 let high = v(cmp) gt v(half)
 let rising = (high[1,last] - high[0,last-1]) gt 0
-let cmp_edges = mean(rising) * last
+let cmp_edges = floor(mean(rising) * last + 0.5)
 echo "cmp_edges = $&cmp_edges"
 * each pulse: width, interval from the one before, 10 to 90 percent rise of cmp
 let low = 0.1 * v(half)[0] * 2

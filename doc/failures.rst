@@ -398,6 +398,27 @@ help. A maximum step of 1 ns left 2 of 8 stopped, trtol 1 left 0 of 8 at slow_co
 typ. With reltol 1e-5 all nine loop runs at typ and slow_cold finished, the nominal slow_cold run among them,
 for about 5 % more time points. Every deck of the loop and the channel now runs with reltol 1e-5.
 
+A trace of the Newton iterations in ``loop_packets``, with zero-current probes and a debug build of
+the kit's PSP103 source, found the mechanism. Newton fails about once a packet at edges where a slow
+node drives a fast gate: the comparator output at firing, its first stage about 100 ns before, and
+the one-shot's re-arm, where the trigger NAND's inner node, floating at 0.43 to 0.52 V since the
+last firing, is discharged. The kit's PSP103 has no voltage limiting, so the first update of a
+failed step can throw a node more than a volt past the rails. After a failed step of 1.7 ns or more
+the iterates run on to kilovolts, where the gate tunnelling current overflows to NaN, and ngspice
+restarts each OSDI device from that last iterate, so every shorter retry fails too. Every stop seen
+began with a failed step at least 1.7 ns long, and the named node (``vbn``) is only the first
+unknown of the matrix.
+
+ngspice sets trtol to 1 wherever an XSPICE device is present, which keeps the channel decks' steps
+short. ``loop_packets`` ran with the default of 7 and now sets trtol 1 as well; at the fast process
+and -40 C it then finishes 30 us, where it stopped at 8.9 us. Faster settings were tried and
+dropped: a maximum step of 20 or 50 ns stopped 2 and 3 of seven loop runs (three corners, three
+seeds and the crossing), trtol 2 or 4 with a 50 ns step stopped 1 and 2 of four; ``xtrtol=7`` in the
+channel decks stopped ``channel`` at slow_cold at 33.8 us and ``lowcurrent`` at typ and 1.08 V at
+189.5 us; and a 20 ns maximum step gave ``channel`` at typ 48461 time points against 41588. Only
+``lowcurrent``, whose 0.5 nA ramps are slow, gains from it (66682 time points against 94461, and a
+match of 1.141 against 1.138 %), and it alone keeps a 20 ns maximum step.
+
 Trim range in the revision
 --------------------------
 

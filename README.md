@@ -98,8 +98,10 @@ Everything that is not met or not built stands in `signoff/pending` with its rea
 
 The ranges of the specification also allow corners that CI does not run. `crossings/crossings.toml`
 adds them to `signoff/tally.toml`, and each block's shortest bench ran once at each of them with
-`signoff sim crossings/crossings.toml BENCH --corner NAME`, on the schematic. The input stage, bias
-and integrator benches ran with the comparator of the same design before its last sizing step.
+`signoff sim crossings/crossings.toml BENCH --corner NAME`, on the schematic. `input_leakage` and
+`loop_packets` ran on this tree. `input_pin_step` and the bias benches ran with the first input stage
+of the revision, before its paths were joined on one node device, and with the comparator before its
+last sizing step.
 
 | block and bench | figure | fast_hot_low (ff, 1.08 V, 85 C) | slow_hot (ss, 1.08 V, 85 C) | fast_cold (ff, 1.32 V, -40 C) | fast_wcs (ff, wcs passives) | slow_bcs (ss, bcs passives) |
 |---|---|---|---|---|---|---|
@@ -112,11 +114,12 @@ and integrator benches ran with the comparator of the same design before its las
 | comparator, `comparator_delay` | lag, ns / current, uA | 9.18 / 3.52 | 8.57 / 3.41 | 8.45 / 3.52 | 9.93 / 3.57 | 7.07 / 3.33 |
 | one-shot, `oneshot_pulse` | pulse / blanking, ns | 4.02 / 163.0 | 5.03 / 151.4 | 3.79 / 184.5 | 4.43 / 246.6 | 5.06 / 112.75 |
 | one-shot, `oneshot_glitch` | pulses for one crossing | 1 | 1 | 1 | 1 | 1 |
-| loop, `loop_packets` | simulated time reached of 30 us | 30 | 30 | stops at 8.9 | 30 | 30 |
+| loop, `loop_packets` | simulated time reached of 30 us | 30 | 30 | 30 | 30 | 30 |
 
 Every row of the blocks holds at every crossing. The loop of comparator, one-shot and integrator
-stops in ngspice at the fast process and -40 C, which stands in `signoff/pending` as
-`loop_fast_cold`. The blanking comes within 3 ns of both of its limits at the passive crossings.
+stopped in ngspice at the fast process and -40 C while its deck ran with trtol 7; with trtol 1, which
+ngspice sets in every channel deck, it finishes at all five crossings (`doc/failures.rst`). The
+blanking comes within 3 ns of both of its limits at the passive crossings.
 
 ## Use
 
