@@ -98,17 +98,16 @@ Everything that is not met or not built stands in `signoff/pending` with its rea
 
 The ranges of the specification also allow corners that CI does not run. `crossings/crossings.toml`
 adds them to `signoff/tally.toml`, and each block's shortest bench ran once at each of them with
-`signoff sim crossings/crossings.toml BENCH --corner NAME`, on the schematic. `input_leakage` and
-`loop_packets` ran on this tree. `input_pin_step` and the bias benches ran with the first input stage
-of the revision, before its paths were joined on one node device, and with the comparator before its
-last sizing step.
+`signoff sim crossings/crossings.toml BENCH --corner NAME`, on the schematic. The input stage's
+benches and `loop_packets` ran on this tree, the bias benches with the first input stage of the
+revision and the comparator before its last sizing step.
 
 | block and bench | figure | fast_hot_low (ff, 1.08 V, 85 C) | slow_hot (ss, 1.08 V, 85 C) | fast_cold (ff, 1.32 V, -40 C) | fast_wcs (ff, wcs passives) | slow_bcs (ss, bcs passives) |
 |---|---|---|---|---|---|---|
 | input stage, `input_leakage` | mean node leakage, pA | -0.113 | -0.275 | -0.328 | -0.812 | -0.074 |
 | input stage, `input_leakage` | pin drain sensitivity, mV/V | 0.162 | 0.125 | 0.082 | 0.162 | 0.092 |
 | input stage, `input_leakage` | smallest DI drain voltage, UT | 4.79 | 6.42 | 6.99 | 4.79 | 7.14 |
-| input stage, `input_pin_step` | reference pin from final at 12.3 us, mV | 0.0075 | 0.0078 | 0.0164 | 0.0073 | 0.0168 |
+| input stage, `input_pin_step` | reference pin from final at 12.3 us, mV | 0.0073 | 0.0077 | 0.0166 | 0.0073 | 0.0170 |
 | bias, `bias_levels` | current in power-down, nA | 20.24 | 20.00 | 20.00 | 20.25 | 20.00 |
 | trim DAC, `trimdac_steps` | steps, mV | 4.90 | 4.87 | 4.91 | 4.88 to 4.89 | 4.89 |
 | comparator, `comparator_delay` | lag, ns / current, uA | 9.18 / 3.52 | 8.57 / 3.41 | 8.45 / 3.52 | 9.93 / 3.57 | 7.07 / 3.33 |
