@@ -98,9 +98,9 @@ Everything that is not met or not built stands in `signoff/pending` with its rea
 
 The ranges of the specification also allow corners that CI does not run. `crossings/crossings.toml`
 adds them to `signoff/tally.toml`, and each block's shortest bench ran once at each of them with
-`signoff sim crossings/crossings.toml BENCH --corner NAME`, on the schematic. The input stage's
-benches and `loop_packets` ran on this tree, the bias benches with the first input stage of the
-revision and the comparator before its last sizing step.
+`signoff sim crossings/crossings.toml BENCH --corner NAME`, on the schematic. `input_leakage`,
+`input_pin_step` and `loop_packets` ran on this tree. `bias_levels` ran with the comparator before its
+last sizing step, and the blocks of the other benches are unchanged since their runs.
 
 | block and bench | figure | fast_hot_low (ff, 1.08 V, 85 C) | slow_hot (ss, 1.08 V, 85 C) | fast_cold (ff, 1.32 V, -40 C) | fast_wcs (ff, wcs passives) | slow_bcs (ss, bcs passives) |
 |---|---|---|---|---|---|---|
