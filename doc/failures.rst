@@ -419,6 +419,13 @@ channel decks stopped ``channel`` at slow_cold at 33.8 us and ``lowcurrent`` at 
 ``lowcurrent``, whose 0.5 nA ramps are slow, gains from it (66682 time points against 94461, and a
 match of 1.141 against 1.138 %), and it alone keeps a 20 ns maximum step.
 
+Pulse count of the loop deck
+----------------------------
+
+``loop_packets`` counted its pulses as the mean of a vector of rising edges times its length, which
+can come out as 31.000...01. Its loop over the pulses then ran a 32nd ``meas`` that failed, and
+``period_min_ns`` read 0 in some runs of the seeds at typ. The count is now rounded to an integer.
+
 Trim range in the revision
 --------------------------
 
@@ -456,7 +463,9 @@ calibration and counting, and only the shared diffusion of each cascode drain (0
 depends on its own switch. Slow_cold sample 1 now counts at 1.0099 us against 1.0066 us on the
 reference path at code 22 (0.33 %), a packet of 63030 e-. Nominal runs search to codes 19, 22 and 12
 (typ, slow_cold, fast_hot). ``input_leakage`` gives 0.81 pA at fast_hot, 0.11 pA at fast_hot and
-1.08 V and 0.07 pA at slow_cold, against 1.25 pA.
+1.08 V and 0.07 pA at slow_cold, against 1.25 pA. In the ``.ci/run`` whose figures the README gives,
+the nominal runs and five seeds at each corner give packets from 62278 to 63030 e- and codes from 7
+to 26.
 
 Controller outputs before its reset
 -----------------------------------

@@ -31,45 +31,43 @@ same in calibration and in counting. The reset switch is the only PMOS on the no
 
 ## Results
 
-Every figure below comes from a `signoff sim signoff/tally.toml BENCH --corner CORNER` run of this
-tree on schematics, with the kit's junctions and estimated wire loads and the controller in the loop
-through d_cosim. Each run is named by its bench and corner. A whole `.ci/run` of this tree was not
-completed in this work: the one that was started stopped a channel sample at 0.1 ns, which the last
-change to the d_cosim wrapper fixed, and the corrected tree was then run bench by bench.
+Every figure below comes from one `.ci/run` of this tree on a clean clone (its `signoff run
+signoff/tally.toml`), on schematics with the kit's junctions and estimated wire loads and the
+controller in the loop through d_cosim. The verdict was `SIGNOFF OPEN`: every binding row is met at
+all three corners, and only the rows of the model and the controller's flow, which are not built yet,
+fail. `.ci/run` took 1347 s on the 8 cores of this machine with nothing else running.
 
 | row | limit | typ | slow_cold | fast_hot | bench | state |
 |---|---|---|---|---|---|---|
 | function_typ, function | 19 to 21 counts in 20 us | 20 | 19 | 20 | channel | met |
 | one_count_per_reset | 0 | 0 | 0 | 0 | channel | met |
-| packet_10n | 62500 e- within 1.5 % | 62640; seeds 62324 to 63417 | 62781; seeds 62263 to 63548 | 62358; seeds 62406 to 62714 | channel | open: slow_cold sample 1 |
-| trim_margin | codes 4 to 27 | 17; seeds 12 to 20 | 22; seeds 17 to 25 | 9; seeds 5 to 11 | channel | met |
-| packet_match | at most 3 % | 1.14 % | 1.14 % | 1.61 % | lowcurrent | met |
-| packet_match_low_supply, 1.08 V | at most 3 % | | | 1.45 % | lowcurrent | met |
-| calibration_time | at most 60 us | 53.3 to 54.1 us | 53.9 us | 53.2 us | channel | met |
+| packet_10n | 62500 e- within 1.5 % | 62419; seeds 62474 to 62712 | 62890; seeds 62497 to 63030 | 62278; seeds 62452 to 62788 | channel | met |
+| trim_margin | codes 4 to 27 | 19; seeds 14 to 22 | 22; seeds 17 to 26 | 12; seeds 7 to 15 | channel | met |
+| packet_match | at most 3 % | 1.13 % | 1.10 % | 1.55 % | lowcurrent | met |
+| packet_match_low_supply, 1.08 V | at most 3 % | | | 1.43 % | lowcurrent | met |
+| calibration_time | at most 60 us | 53.6 us; seeds 53.5 to 53.9 | 54.0 us; seeds 53.3 to 54.0 | 53.6 us; seeds 53.3 to 54.1 | channel | met |
 | wake_time | at most 2 us | 1.15 us | 1.15 us | 1.15 us | wake | met |
-| wake_first_packet | at most 1 % | 0.25 % | 0.014 % | 0.004 % | wake | met |
+| wake_first_packet | at most 1 % | 0.42 % | 0.074 % | 0.003 % | wake | met |
 | wake_keeps_trim | 0 codes | 0 | 0 | 0 | wake | met |
 | power | at most 10 uW at typ | 4.92 uW | | | channel | met |
 | powerdown_current | at most 50 nA at fast_hot | | | 28.6 nA | pdcurrent | met |
-| packet_noise, at 85 C | at most 150 e- rms | 79.3 | 83.9 | 74.5 | noise | met |
-| packet_noise_low, stretch | at most 80 e- rms | 79.3 | 83.9 | 74.5 | noise | missed at slow_cold |
-| packet_10n_tight, stretch | within 1 % | 62640; seeds 62324 to 63417 | 62781; seeds 62263 to 63548 | 62358; seeds 62406 to 62714 | channel | missed by one seed at typ and one at slow_cold |
+| packet_noise, at 85 C | at most 150 e- rms | 80.7 | 85.1 | 76.0 | noise | met |
+| packet_noise_low, stretch | at most 80 e- rms | 80.7 | 85.1 | 76.0 | noise | missed at typ and slow_cold |
+| packet_10n_tight, stretch | within 1 % | as packet_10n | as packet_10n | as packet_10n | channel | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
 | model_period, flow rows | | | | | | not built |
 
-The channel runs cover the nominal run and five fixed mismatch seeds at each corner (`channel --corner
-CORNER --samples 5`). `lowcurrent` at typ and slow_cold ran on this tree
-before the last change to the d_cosim wrapper, which acts only in the first 125 ns.
+The channel runs cover the nominal run and five fixed mismatch seeds at each corner.
 
 The block rows of the project's own configuration, from their benches at each corner:
 
 | block row | limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| node leakage over the ramp at 0.5 nA, mean of 21 points | at most 1.25 pA | 0.060 pA | 0.071 pA | 0.235 pA |
-| the same at AVDD 1.08 V (`node_leakage_low_supply`) | at most 1.25 pA | | | 0.005 pA |
+| node leakage over the ramp at 0.5 nA, mean of 21 points | at most 1.25 pA | 0.104 pA | 0.074 pA | 0.812 pA |
+| the same at AVDD 1.08 V (`node_leakage_low_supply`) | at most 1.25 pA | | | 0.113 pA |
 | detector pin's drain sensitivity at 10 nA | at most 0.3 mV/V | 0.098 | 0.092 | 0.162 |
 | smallest DI drain voltage, 0.5 and 10 nA | at least 4 UT | 6.65 | 7.14 | 4.79 |
-| reference pin from its final level at the first trial | at most 0.05 mV | 0.0154 | 0.0143 | 0.0075 |
+| reference pin from its final level at the first trial | at most 0.05 mV | 0.0155 | 0.0143 | 0.0075 |
 | comparator lag behind its trip point, 0.5 mV/ns at 0.35 V | at most 12 ns | 8.82 ns | 7.19 ns | 9.88 ns |
 | comparator current | at most 4 uA | 3.48 uA | 3.33 uA | 3.57 uA |
 | one-shot pulse | 3 to 6 ns | 4.35 ns | 5.31 ns | 4.29 ns |
@@ -83,13 +81,13 @@ The block rows of the project's own configuration, from their benches at each co
 
 The noise figure is an estimate: kTC of the node from its capacitance at 85 C, added in quadrature to
 the comparator's and ladder's noise from `.noise` at the crossing, referred to the input with the
-low-frequency gain and integrated from 50 Hz to 10 GHz. At 85 C the node is 20.1, 21.7 and 18.5 fF
-(typ, slow_cold, fast_hot), and the estimate is 79.3, 83.9 and 74.5 e- rms (`noise`), which meets
-the 150 e- row and misses the 80 e- stretch row at slow_cold.
+low-frequency gain and integrated from 50 Hz to 10 GHz. At 85 C the node is 20.6, 22.2 and 19.0 fF
+(typ, slow_cold, fast_hot), and the estimate is 80.7, 85.1 and 76.0 e- rms (`noise`), which meets
+the 150 e- row and misses the 80 e- stretch row at typ and slow_cold.
 
 The planted circuit fault `tests/faults/cascode_on_vb.patch` leaves the detector cascode's gate on
-`vb`. On a patched copy `input_leakage` gives 0.83, 0.76 and 0.87 UT of DI drain voltage and 4.1 to
-4.4 mV/V of pin slope at the three corners, so the row `di_headroom` fails.
+`vb`. On the patched copy of the same `.ci/run`, `input_leakage` gives 0.76 to 0.87 UT of DI drain
+voltage and 4.1 to 4.4 mV/V of pin slope at the three corners, so the row `di_headroom` fails.
 
 Everything that is not met or not built stands in `signoff/pending` with its reason, and
 `doc/failures.rst` records each design failure met so far with its cause and fix.
@@ -145,29 +143,29 @@ message that names the one that is missing.
 
 Each bench is a plain ngspice deck in `benches/`, listed in `signoff/tally.toml`. The channel decks
 run the whole circuit with the controller and write waveforms that `measure/` turns into figures. The
-loop and channel decks run with gear integration, reltol 1e-5 and a 5 ns maximum step (see
-`doc/failures.rst`). CPU times are the user time of one `signoff sim signoff/tally.toml BENCH --corner
-typ --samples 0` in this work. The long runs shared the 8 cores with six to nine other simulations,
-which inflates them, and `lowcurrent` passes the limit of 8 minutes of one core, which stands in
-`signoff/pending`. A whole `signoff run` was not timed for this tree.
+loop and channel decks run with gear integration, reltol 1e-5, trtol 1 and a 5 ns maximum step, and
+`lowcurrent` with a 20 ns maximum step (see `doc/failures.rst`). The times are the spans of each run
+in the `.ci/run` of the results, from its deck's writing to its log's last line, with eight runs
+sharing the 8 cores; each run is one thread, so a span bounds its CPU time. No run took more than 8
+minutes.
 
-| bench | what it runs | simulated | CPU at typ |
-|---|---|---|---|
-| channel | enable, reference settling, calibration, a 20 us frame at 10 nA | 78 us | 328 to 577 s |
-| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 229 us | about 1000 s |
-| wake | calibration, steady packets, power-down, wake | 71 us | 475 s |
-| pdcurrent | power-down in the dark | 4 us | 10.8 s (fast_hot) |
-| noise | node capacitance, comparator trip point, `.noise` | no transient | 19.6 s |
-| logic | controller bench and reset test in Icarus | 12.2 ms | 4.3 s |
-| overload | front end at 1 and 10 uA | 3 us each | 389 s for both |
-| loop_packets | comparator, one-shot and integrator, 10 nA packets | 30 us | 40.3 s |
-| trimdac_steps | every code of the ladder, and sleep | 34 us | 59.4 s |
-| comparator_delay | trip points, 0.5 mV/ns ramps from VRESET at three thresholds | 3.3 and 2 x 1.3 us | 24.1 s |
-| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 20.3 s |
-| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 43.8 s |
-| input_pin_step | pin steps at the cal and run edges, reference switch-in, reset from 0.27 V | 24 and 44 us | 7.9 s |
-| input_leakage | node leakage, pin slope and headroom, node capacitance | DC and AC | 7.1 s |
-| bias_levels | bias levels and branch currents, sleep current, kicks on vb and vbc | 10 us | 3.0 s |
+| bench | what it runs | simulated | runs | time per run |
+|---|---|---|---|---|
+| channel | enable, reference settling, calibration, a 20 us frame at 10 nA | 78 us | 18 | 286 to 394 s |
+| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 229 us | 4 | 332 to 453 s |
+| wake | calibration, steady packets, power-down, wake | 71 us | 3 | 286 to 350 s |
+| pdcurrent | power-down in the dark | 4 us | 1 | 6 s |
+| noise | node capacitance, comparator trip point, `.noise` | no transient | 3 | 12 to 14 s |
+| logic | controller bench and reset test in Icarus | 12.2 ms | 1 | under 1 s |
+| overload | front end at 1 or 10 uA | 3 us | 6 | 70 to 143 s |
+| loop_packets | comparator, one-shot and integrator, 10 nA packets | 30 us | 3 | 37 to 39 s |
+| trimdac_steps | every code of the ladder, and sleep | 34 us | 3 | 30 to 35 s |
+| comparator_delay | trip points, 0.5 mV/ns ramps from VRESET at three thresholds | 3.3 and 2 x 1.3 us | 3 | 16 s |
+| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 3 | 12 to 13 s |
+| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 3 | 24 to 28 s |
+| input_pin_step | pin steps at the cal and run edges, reference switch-in, reset from 0.27 V | 24 and 44 us | 3 | 4 to 5 s |
+| input_leakage | node leakage, pin slope and headroom, node capacitance | DC and AC | 4 | 1 to 2 s |
+| bias_levels | bias levels and branch currents, sleep current, kicks on vb and vbc | 10 us | 3 | 1 s |
 
 The benches clock the controller from an event-domain oscillator rather than an analog source with
 200 ps edges, because the clock reaches only the controller and an analog clock costs about 40 time
