@@ -116,7 +116,7 @@ last sizing step, and the blocks of the other benches are unchanged since their 
 Every row of the blocks holds at every crossing. The loop of comparator, one-shot and integrator
 stopped in ngspice at the fast process and -40 C while its deck ran with trtol 7; with trtol 1, which
 ngspice sets in every channel deck, it finishes at all five crossings (`doc/failures.rst`). The
-blanking comes within 3 ns of both of its limits at the passive crossings.
+blanking comes within 2.8 ns of its lower limit and 3.4 ns of its upper one at the passive crossings.
 
 ## Use
 
