@@ -201,8 +201,8 @@ the first build's runs.
      - Two of 15 ``packet_10n`` runs stopped in ngspice with 'timestep too small'.
      - major
      - Reproduced in ``loop_packets``. The one-shot has no regenerative latch, and every loop and
-       channel deck runs with reltol 1e-5, which finished every run at the three corners. The loop
-       still stops at the fast process and -40 C, a crossing, which stands in
-       ``signoff/pending``.
+       channel deck runs with reltol 1e-5 and trtol 1 (ngspice sets trtol 1 wherever an XSPICE
+       device is present, and ``loop_packets`` sets it), which finished every run at the three
+       corners and the loop at all five crossings.
      - ``loop_packets`` (rows ``loop_finishes`` and ``loop_one_pulse``); ``packet_10n`` over 15
        runs; ``lowcurrent`` at fast_hot and 1.08 V

@@ -59,7 +59,7 @@ fail. `.ci/run` took 1347 s on the 8 cores of this machine with nothing else run
 
 The channel runs cover the nominal run and five fixed mismatch seeds at each corner.
 
-The block rows of the project's own configuration, from their benches at each corner:
+The block rows of the project's own configuration, from their benches at each corner in the same run:
 
 | block row | limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -142,12 +142,12 @@ message that names the one that is missing.
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, listed in `signoff/tally.toml`. The channel decks
-run the whole circuit with the controller and write waveforms that `measure/` turns into figures. The
-loop and channel decks run with gear integration, reltol 1e-5, trtol 1 and a 5 ns maximum step, and
-`lowcurrent` with a 20 ns maximum step (see `doc/failures.rst`). The times are the spans of each run
-in the `.ci/run` of the results, from its deck's writing to its log's last line, with eight runs
-sharing the 8 cores; each run is one thread, so a span bounds its CPU time. No run took more than 8
-minutes.
+run the whole circuit with the controller and write waveforms that `measure/` turns into figures.
+The loop and channel decks run with gear integration, reltol 1e-5, trtol 1 and a 5 ns maximum step,
+`lowcurrent` with a 20 ns maximum step and `overload` with a 2 ns one (see `doc/failures.rst`). The
+times are the spans of each run in the `.ci/run` of the results, from its deck's writing to its
+log's last line, with eight runs sharing the 8 cores; each run is one thread, so a span bounds its
+CPU time. No run took more than 8 minutes.
 
 | bench | what it runs | simulated | runs | time per run |
 |---|---|---|---|---|
