@@ -4,13 +4,16 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/tally_cosim.so
 COSIM_PORTS := $(COSIM_DIR)/tally_cosim_obj_dir/outputs.h
 LOGIC_DIR := build/logic
+GDS_DIR := build/gds
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONTROLLER_BENCH := tb/tick_source.sv tb/tally_controller_tb.sv
 RESET_BENCH := tb/tally_reset_tb.sv
 IVERILOG := iverilog -g2012 -Wall
 VVP := vvp -n
 NGSPICE := ngspice
 
-.PHONY: all setup test signoff cosim logic clean
+.PHONY: all setup test signoff cosim logic layout clean
 
 all: signoff
 
@@ -21,7 +24,7 @@ test: setup cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s logic
 
-signoff: setup cosim
+signoff: setup cosim layout
 	signoff run signoff/tally.toml
 
 clean:
@@ -38,6 +41,11 @@ $(COSIM_LIB): $(COSIM_WRAPPER) $(RTL)
 	test -f $(COSIM_LIB) || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 	grep -A1 -x 'VL_DATA(,out_count,17,0)' $(COSIM_PORTS) | tail -n 1 | grep -qx 'VL_DATA(,out_lines,18,0)' \
 	  || { echo "unexpected output port order in $(COSIM_PORTS)"; rm -f $(COSIM_LIB); exit 1; }
+
+# IHP's PCells need the kit's KLayout set-up and the technology name that the script sets
+layout:
+	mkdir -p $(GDS_DIR)
+	OUT=$(GDS_DIR) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frontend.py
 
 logic:
 	mkdir -p $(LOGIC_DIR)

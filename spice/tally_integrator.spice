@@ -1,7 +1,6 @@
 .subckt tally_integrator int vreset rst hold hold_b avdd avss
 * integration capacitor
 xc1 int avss cap_cmim w=3.05u l=3.05u  $ 14.4 fF: with the comparator input, switches and wire the node is about 20 fF, so the corners calibrate about mid range
-xw1 int avss cparasitic c=1f  $ wire estimate until drawn
 * reset switch
 xm1 int gate vreset avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum width: its off leakage from vreset sets the node leakage at fast_hot
 xm6 int gate_b vreset avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum nmos half: lifts the node from 0.27 V while the pmos is still slow, and cancels part of its charge injection
@@ -12,6 +11,4 @@ xm4 mid hold avdd avdd sg13_lv_pmos w=0.3u l=0.13u  $ series pull-up ends the pu
 xm5 gate rst mid avdd sg13_lv_pmos w=0.3u l=0.13u  $ twin of xm4
 xm7 gate_b gate avss avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum inverter for the nmos half
 xm8 gate_b gate avdd avdd sg13_lv_pmos w=0.3u l=0.13u  $ twice the nmos for an even edge
-xw2 gate avss cparasitic c=0.5f  $ wire estimate until drawn
-xw3 gate_b avss cparasitic c=0.5f  $ wire estimate until drawn
 .ends
