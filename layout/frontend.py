@@ -1,5 +1,4 @@
 import os
-import sys
 
 import klayout.db as db
 
@@ -35,7 +34,7 @@ class Device:
     def __init__(self, block, kind, x, y, params):
         variant = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
         if variant is None:
-            sys.exit(f"no PCell {kind} in SG13_dev")
+            raise RuntimeError(f"no PCell {kind} in SG13_dev")
         self.bbox = variant.dbbox().moved(x, y)
         block.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
         columns = {(b.left, b.bottom, b.right, b.top) for b in (s.dbbox() for s in variant.shapes(layer("metal1")).each())}
