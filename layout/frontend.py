@@ -36,7 +36,7 @@ class Device:
         if variant is None:
             raise RuntimeError(f"no PCell {kind} in SG13_dev")
         self.bbox = variant.dbbox().moved(x, y)
-        block.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
+        self.instance = block.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
         columns = {(b.left, b.bottom, b.right, b.top) for b in (s.dbbox() for s in variant.shapes(layer("metal1")).each())}
         self.columns = [db.DBox(*c).moved(x, y) for c in sorted(columns)]
         self.gates = sorted((s.dbbox().moved(x, y) for s in variant.shapes(layer("gatpoly")).each()),
@@ -114,7 +114,8 @@ class Block:
             self.stub(point, y, "metal4")
         xs = [p[0] for p in list(points) + list(upper)] + list(reach)
         left, right = min(xs) - CUT / 2 - CUT_END, max(xs) + CUT / 2 + CUT_END
-        right = max(right, left + 0.5)
+        if right - left < 0.5:
+            left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
         self.box("metal3", left, y - TRACK / 2, right, y + TRACK / 2)
         self.tracks.setdefault(net, []).append((y, left, right))
 
@@ -141,6 +142,7 @@ def row(block, kind, sizes, x, y, gap=0.6):
         device = block.device(kind, x, y, **size)
         shift = device.activ.left - x
         if shift:
+            device.instance.delete()
             device = block.device(kind, x - shift, y, **size)
         devices.append(device)
         x = device.bbox.right + gap
@@ -208,7 +210,73 @@ def integrator():
     return block
 
 
-BLOCKS = {"tally_integrator": integrator}
+def chain(block, kind, sizes, x, y):
+    # each device shares its first diffusion with the last one of the device before it
+    devices = []
+    for size in sizes:
+        device = block.device(kind, x, y, **size)
+        if devices:
+            shift = device.columns[0].left - devices[-1].columns[-1].left
+            device.instance.delete()
+            device = block.device(kind, x - shift, y, **size)
+        devices.append(device)
+        x = device.bbox.right
+    return devices
+
+
+def input_stage():
+    block = Block("tally_input")
+    minimum = dict(w="0.15u", l="0.13u")
+    di = dict(w="0.15u", l="6u")
+    cascode = dict(w="0.15u", l="4u")
+    middle = {net: 1.2 + k * PITCH for k, net in enumerate(
+        ["det", "iref", "det_x", "ref_x", "int", "avss", "joined", "paths", "vreset"])}
+    upper = max(middle.values()) + 0.9
+    # the calibration carries the reference path's packet over to the detector path, so the block is
+    # drawn mirror-symmetric about the joined diffusion: when one path counts, the other path's
+    # drain node and every wire that the node drives see the same capacitance as in calibration
+    axis = 12.0
+    xm4, = row(block, "nmos", [minimum], axis - 6.9, upper)
+    xm2, xm3, xm7, xm6 = chain(block, "nmos", [cascode, minimum, minimum, cascode], axis - 5.16, upper)
+    xm8, = row(block, "nmos", [minimum], axis + 6.03, upper)
+    # the two DI devices in one orientation, between dummies of their own length, with the common
+    # node device under the joined diffusion
+    xm9, = row(block, "nmos", [minimum], axis - 0.15, 0.0)
+    di_dummy, xm1 = row(block, "nmos", [di, di], axis - 14.82, 0.0)
+    xm5, di_dummy_end = row(block, "nmos", [di, di], axis + 1.32, 0.0)
+    taps = [block.device("ptap1", x, y - 0.24, w="0.78u", l="0.78u")
+            for x in (di_dummy.bbox.left - 1.4, di_dummy_end.bbox.right + 0.6) for y in (0.0, upper)]
+    dummies = [di_dummy, di_dummy_end]
+    block.track("det", middle["det"], [xm1.column(0)])
+    block.track("iref", middle["iref"], [xm5.column(0)])
+    block.track("det_x", middle["det_x"], [xm1.column(1)], [xm2.column(0, up=False)])
+    block.track("ref_x", middle["ref_x"], [xm5.column(1)], [xm6.column(1, up=False)])
+    block.track("int", middle["int"], [xm9.column(1)])
+    block.track("avss", middle["avss"], [t.tap() for t in taps[::2]] + [d.column(i) for d in dummies for i in (0, 1)],
+                [t.tap() for t in taps[1::2]])
+    block.track("joined", middle["joined"], [xm9.column(0)], [xm3.column(1, up=False)])
+    # the two drain nodes share one track height, mirror images either side of the axis
+    block.track("det_c", middle["paths"], [], [xm4.column(1, up=False), xm3.column(0, up=False)])
+    block.track("ref_c", middle["paths"], [], [xm7.column(1, up=False), xm8.column(0, up=False)])
+    block.track("vreset", middle["vreset"], [], [xm4.column(0, up=False), xm8.column(1, up=False)])
+    # gate channels
+    bottom = {net: -1.2 - k * PITCH for k, net in enumerate(["vb", "avdd", "avss"])}
+    block.track("vb", bottom["vb"], [block.gate(xm1), block.gate(xm5)])
+    block.track("avdd", bottom["avdd"], [block.gate(xm9)])
+    block.track("avss", bottom["avss"], [block.gate(d) for d in dummies])
+    top = {net: xm8.activ.top + 1.2 + k * PITCH for k, net in enumerate(["vbc", "run_b", "run", "cal", "cal_b"])}
+    block.track("vbc", top["vbc"], [block.gate(xm2, below=False), block.gate(xm6, below=False)])
+    block.track("run_b", top["run_b"], [block.gate(xm4, below=False)])
+    block.track("run", top["run"], [block.gate(xm3, below=False)])
+    block.track("cal", top["cal"], [block.gate(xm7, below=False)])
+    block.track("cal_b", top["cal_b"], [block.gate(xm8, below=False)])
+    block.link("avss", taps[-1].bbox.right + 0.8)
+    for net in ["det", "iref", "int", "vreset", "vb", "vbc", "run", "run_b", "cal", "cal_b", "avdd", "avss"]:
+        block.pin(net)
+    return block
+
+
+BLOCKS = {"tally_input": input_stage, "tally_integrator": integrator}
 
 
 def main():

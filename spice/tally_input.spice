@@ -15,12 +15,4 @@ xm9 int avdd joined avss sg13_lv_nmos w=0.15u l=0.13u  $ near VRESET it runs as 
 * cascode's drain-to-gate tunnelling, drawn from the node, grows with its width
 * the switches are nmos only: a pmos half on the node adds about 1 pA of junction and gate current
 * at fast_hot
-* wire estimates until drawn; each cascode drain shares one diffusion with its two switches, and
-* the wire that joins the paths is on joined
-xw1 det_x avss cparasitic c=0.5f
-xw2 det_c avss cparasitic c=0.1f
-xw3 ref_x avss cparasitic c=0.5f
-xw4 ref_c avss cparasitic c=0.1f
-xw6 joined avss cparasitic c=1f
-xw5 int avss cparasitic c=1f
 .ends
