@@ -128,6 +128,41 @@ class Block:
             ys.append(y)
         self.box("metal2", x - TRACK / 2, min(ys) - CUT / 2 - CUT_END, x + TRACK / 2, max(ys) + CUT / 2 + CUT_END)
 
+    def beside(self, x, devices, below=True):
+        # gate contacted in the gap at x, its poly bar running under the columns; a strap passes the row there
+        side = -1 if below else 1
+        bar = CONTACT + 2 * POLY_AROUND_CONTACT
+        for device in devices:
+            edge = device.activ.bottom if below else device.activ.top
+            near = edge + side * 0.2
+            for finger in device.gates:
+                self.box("gatpoly", finger.left, finger.center().y, finger.right, near)
+            left = min(device.gates[0].left, x - bar / 2)
+            right = max(device.gates[-1].right, x + bar / 2)
+            self.box("gatpoly", left, near, right, near + side * bar)
+        y = near + side * bar / 2
+        self.square("cont", x, y, CONTACT)
+        return x, y, side
+
+    def strap(self, low, high):
+        # metal2 between two gate contacts in one gap, for a net with no track in the channel it crosses
+        self.via(low[0], low[1], "metal1", "metal2", 1, long=["metal1"])
+        self.via(high[0], high[1], "metal1", "metal2", -1, long=["metal1"])
+        self.box("metal2", low[0] - TRACK / 2, low[1], low[0] + TRACK / 2, high[1])
+
+    def jog(self, point, x, toward):
+        # a column beside a strap of its own net joins it on metal2
+        self.via(point[0], point[1], "metal1", "metal2", toward, long=["metal1"])
+        self.box("metal2", point[0], point[1] - TRACK / 2, x, point[1] + TRACK / 2)
+
+    def rise(self, point, y):
+        # metal4 from a PMOS column up to a metal3 bus; the via stack sits low on the column with its pads
+        # reaching down, clear of the gate contact above the activ
+        x, low = point
+        self.via(x, low, "metal1", "metal4", -1, long=["metal2", "metal3"])
+        self.box("metal4", x - TRACK / 2, low, x + TRACK / 2, y)
+        self.via(x, y, "metal3", "metal4")
+
     def pin(self, net, x=None, y=None):
         if x is None:
             y, x, _ = self.tracks[net][0]
@@ -162,6 +197,33 @@ def capacitor(block, x, y, side, node, plate):
     block.box("metal5", island - 0.31, middle, island + 0.31, node)
     block.via(island - 1.12, plate, "metal3", "metal5", long=["metal4"])
     return device, island
+
+
+def stack(block, sizes, x, y, gap=0.5):
+    # rows with aligned columns
+    rows = []
+    for size in sizes:
+        rows.append(block.device("pmos", x, y, **size))
+        y = rows[-1].activ.top + gap
+    contact = x - 0.45
+    strips = []
+    for low, high in zip(rows, rows[1:]):
+        bottom, top = low.activ.top + 0.1, high.activ.bottom - 0.1
+        right = max(low.gates[-1].right, high.gates[-1].right)
+        block.box("gatpoly", contact - CONTACT / 2 - POLY_AROUND_CONTACT, bottom, right, top)
+        block.square("cont", contact, (bottom + top) / 2, CONTACT)
+        block.via(contact, (bottom + top) / 2, "metal1", "metal2", long=["metal1"])
+        strips.append((bottom + top) / 2)
+    return rows, contact, strips
+
+
+def column_strap(block, rows, index, low=None, high=None):
+    # metal1 over one column
+    columns = [row.columns[index] for row in rows if index < len(row.columns)]
+    low = columns[0].bottom if low is None else low
+    high = columns[-1].top if high is None else high
+    block.box("metal1", columns[0].left, low, columns[0].right, high)
+    return columns[0].center().x
 
 
 def integrator():
@@ -230,7 +292,7 @@ def input_stage():
     di = dict(w="0.15u", l="6u")
     cascode = dict(w="0.15u", l="4u")
     middle = {net: 1.2 + k * PITCH for k, net in enumerate(
-        ["det", "iref", "det_x", "ref_x", "int", "avss", "joined", "paths", "vreset"])}
+        ["det", "iref", "det_x", "ref_x", "int", "avss", "joined", "paths", "space", "vreset"])}
     upper = max(middle.values()) + 0.9
     # the calibration carries the reference path's packet over to the detector path, so the block is
     # drawn mirror-symmetric about the joined diffusion: when one path counts, the other path's
@@ -276,7 +338,253 @@ def input_stage():
     return block
 
 
-BLOCKS = {"tally_input": input_stage, "tally_integrator": integrator}
+def comparator():
+    block = Block("tally_comparator")
+    half = dict(w="0.5u", l="0.3u")
+    short = dict(w="0.15u", l="0.13u")
+    load = dict(w="0.6u", l="0.45u", ng=2)
+    cross = dict(w="0.3u", l="0.45u")
+    # nmos row
+    xlp, xxp, xxn, xln = row(block, "nmos", [load, cross, cross, load], 1.4, 0.0, gap=0.35)
+    ptap = block.device("ptap1", xln.bbox.right + 0.8, -0.24, w="0.78u", l="0.78u")
+    xmf = row(block, "nmos", [load], ptap.activ.right + 0.6, 0.0)[0]
+    xcf, xcf2, xmdown, xzstage = row(block, "nmos", [
+        dict(w="0.5u", l="0.13u"), dict(w="0.3u", l="0.13u"), dict(w="1.8u", l="0.45u", ng=6), short],
+        xmf.bbox.right + 0.8, 0.0, gap=0.35)
+    # middle channel levels
+    levels = [1.2 + k * PITCH for k in range(7)]
+    avss, foldcut, dp, stage, first, avdd, tail = levels
+    amid = foldcut
+    foldmid = out = dp
+    outp = stage
+    cutmid = fold = sharp = first
+    starve = tail
+    upper = levels[-1] + 0.9
+    # input pair in a common-centroid line A B B A between end dummies, all in one orientation:
+    # the pair's offset sets the trip point, and the centroid cancels a linear gradient across the line
+    ntap_tail = block.device("ntap1", 0.0, upper, w="1u", l="1u")
+    pair = row(block, "pmos", [half] * 6, 1.61, upper, gap=0.0)
+    left, xmp_a, xmn_a, xmn_b, xmp_b, right = pair
+    # avdd row
+    xmcut2, xmcut = row(block, "pmos", [dict(w="1u", l="0.13u")] * 2, right.activ.right + 1.26, upper, gap=0.0)
+    ntap = block.device("ntap1", xmcut.bbox.right + 0.3, upper, w="1u", l="1u")
+    xlf = row(block, "pmos", [dict(w="0.6u", l="0.5u")], ntap.activ.right + 0.61, upper)[0]
+    xpfold, xmup, xzsharp = row(block, "pmos", [short, dict(w="1.8u", l="0.5u", ng=3), short],
+                                xlf.bbox.right + 0.49, upper, gap=0.0)
+    # stage link opening
+    opening = max(xzstage.activ.right, xzsharp.activ.right) + 0.4
+    xadown, xacut, xodown = row(block, "nmos", [dict(w="0.27u", l="0.45u"), dict(w="0.6u", l="0.13u"), short],
+                                opening + 0.4, 0.0, gap=0.35)
+    xaup, xoup, xocut = row(block, "pmos", [dict(w="0.3u", l="0.13u"), short, dict(w="0.3u", l="0.13u")],
+                            opening + 0.4, upper, gap=0.0)
+    supplied = [xmcut2, xmcut, xlf, xpfold, xmup, xzsharp, xaup, xoup, xocut]
+    # wells and implants
+    block.box("nwell", ntap_tail.bbox.left, ntap_tail.bbox.bottom, right.bbox.right, ntap_tail.bbox.top)
+    for group in (pair, supplied[:2], supplied[2:]):
+        block.box("psd", group[0].activ.left - 0.18, upper - 0.18, group[-1].activ.right + 0.18,
+                  max(d.activ.top for d in group) + 0.18)
+    # dummies on one plate
+    for dummy in (left, right):
+        x, y, _ = block.gate(dummy, below=False)
+        block.box("metal1", dummy.columns[0].left, dummy.activ.bottom, dummy.columns[-1].right, y + CONTACT / 2 + 0.05)
+    # middle channel
+    block.track("avss", avss, [xlp.column(0), xlp.column(2), xxp.column(1), xxn.column(1), xln.column(0), xln.column(2),
+                               ptap.tap(), xmf.column(0), xmf.column(2)] + [xmdown.column(k) for k in (0, 2, 4, 6)]
+                + [xzstage.column(0), xacut.column(1), xodown.column(1)])
+    block.track("dp", dp, [xlp.column(1), xxp.column(0)], [xmp_a.column(1, up=False), xmp_b.column(1, up=False)])
+    block.track("foldcut", foldcut, [xmf.column(1), xcf.column(0)])
+    block.track("amid", amid, [xadown.column(1), xacut.column(0)])
+    block.track("outp", outp, [], [xoup.column(1, up=False), xocut.column(0, up=False)])
+    block.track("first", first, [xxn.column(0), xln.column(1)], [xmn_a.column(1, up=False), xmn_b.column(1, up=False)])
+    block.track("foldmid", foldmid, [xcf.column(1), xcf2.column(0)])
+    block.track("out", out, [xodown.column(0)], [xoup.column(0, up=False)])
+    block.track("tail", tail, [], [ntap_tail.tap()] + [d.column(0, up=False) for d in pair] + [xmcut2.column(0, up=False)])
+    block.track("stage", stage, [xmdown.column(k) for k in (1, 3, 5)] + [xzstage.column(1)],
+                [xmup.column(1, up=False), xmup.column(3, up=False)])
+    block.track("cutmid", cutmid, [], [xmcut2.column(1, up=False), xmcut.column(0, up=False)])
+    block.track("fold", fold, [xcf2.column(1)], [xlf.column(0, up=False), xpfold.column(1, up=False)])
+    block.track("avdd", avdd, [], [ntap.tap(), xlf.column(1, up=False), xpfold.column(0, up=False), xmup.column(0, up=False),
+                                   xmup.column(2, up=False), xzsharp.column(0, up=False), xocut.column(1, up=False)])
+    block.track("sharp", sharp, [xadown.column(0)], [xzsharp.column(1, up=False), xaup.column(0, up=False)])
+    block.track("starve", starve, [], [xaup.column(1, up=False)])
+    # gate channels
+    bottom = [-0.9 - k * PITCH for k in range(3)]
+    block.track("dp", bottom[0], [block.gate(xlp), block.gate(xxn), block.gate(xmf)])
+    block.track("sleep_b", bottom[0], [block.gate(xcf2), block.gate(xacut)])
+    block.track("tail", bottom[1], [block.gate(xcf)])
+    block.track("stage", bottom[1], [block.gate(xadown)])
+    block.track("sharp", bottom[1], [block.gate(xodown)])
+    block.track("first", bottom[2], [block.gate(xxp), block.gate(xln), block.gate(xmdown)])
+    block.track("sleep", bottom[2], [block.gate(xzstage)])
+    top = [max(d.activ.top for d in pair + supplied) + 0.8 + k * PITCH for k in range(3)]
+    # inp under the vbp track
+    block.track("inp", top[0], [block.gate(xmp_a, below=False), block.gate(xmp_b, below=False)])
+    block.track("sleep", top[0], [block.gate(d, below=False) for d in (xmcut2, xmcut, xocut)])
+    block.track("sleep_b", top[1], [block.gate(xpfold, below=False), block.gate(xzsharp, below=False)])
+    block.track("inn", top[2], [block.gate(xmn_a, below=False), block.gate(xmn_b, below=False)])
+    block.track("fold", top[2], [block.gate(xlf, below=False), block.gate(xmup, below=False)])
+    block.track("stage", top[2], [block.gate(xaup, below=False)])
+    block.track("sharp", top[2], [block.gate(xoup, below=False)])
+    # xmtail takes three rows and the first two fingers of the fourth; xsup takes that row's other nine
+    supply_bus = top[-1] + 0.5
+    feed_bus = supply_bus + 0.5
+    rows, contact, strips = stack(block, [dict(w="11u", l="2u", ng=11)] * 4, 0.6, feed_bus + 0.5)
+    starve_bus = rows[-1].activ.top + 0.5
+    count = len(rows[0].columns)
+    # buses and straps
+    sources = [column_strap(block, rows, k, low=supply_bus) for k in range(0, count, 2)]
+    drains = [column_strap(block, rows if k == 1 else rows[:-1], k, low=feed_bus) for k in range(1, count, 2)]
+    starves = [column_strap(block, rows[-1:], k, high=starve_bus) for k in range(3, count, 2)]
+    for x in sources:
+        block.via(x, supply_bus, "metal1", "metal3", long=["metal2"])
+    for x in drains:
+        block.via(x, feed_bus, "metal1", "metal3", long=["metal2"])
+    for x in starves:
+        block.via(x, starve_bus, "metal1", "metal3", toward=-1, long=["metal2"])
+    block.track("avdd", supply_bus, [], reach=sources)
+    block.track("feed", feed_bus, [], reach=drains)
+    block.track("starve", starve_bus, [], reach=starves)
+    # feed and avdd risers
+    block.rise((xmcut.columns[1].center().x, xmcut.activ.top - 0.3), feed_bus)
+    block.rise(xmup.column(0, up=False)[:2], supply_bus)
+    # the avdd well reaches over the gate channel, so that the one tap between the cuts also serves the stack
+    block.box("nwell", xmcut2.bbox.left, upper - 0.31, rows[0].bbox.right, rows[-1].bbox.top)
+    block.box("nwell", rows[0].bbox.left, rows[0].bbox.bottom, rows[0].bbox.right, rows[-1].bbox.top)
+    # vbp down the left side
+    block.track("vbp", top[1], [], reach=[contact, xmp_b.activ.right])
+    block.box("metal2", contact - TRACK / 2, top[1], contact + TRACK / 2, strips[-1])
+    block.via(contact, top[1], "metal2", "metal3")
+    # links beside and between rows
+    block.link("dp", xlp.activ.left - 0.4)
+    block.link("first", xln.activ.right + 0.4)
+    block.link("tail", xmf.activ.right + 0.4)
+    block.link("fold", xlf.activ.right + 0.4)
+    block.link("stage", opening)
+    x = xodown.bbox.right + 0.8
+    for net in ["sharp", "sleep", "sleep_b", "starve"]:
+        block.link(net, x)
+        x += PITCH
+    # port pins
+    for net in ["inp", "inn", "out", "vbp", "sleep", "sleep_b", "avdd", "avss"]:
+        block.pin(net)
+    # vbn reaches no device here; the port is kept for the level above
+    block.box("metal3", 1.0, top[2] - TRACK / 2, 1.8, top[2] + TRACK / 2)
+    block.pin("vbn", 1.3, top[2])
+    return block
+
+
+def oneshot():
+    block = Block("tally_oneshot")
+    minimum = dict(w="0.15u", l="0.13u")
+    double = dict(w="0.3u", l="0.13u")
+    starved = dict(w="1u", l="2u")
+    space, passage, wide = 0.35, 0.7, 1.1
+
+    def right_of(kind, device, gap, size, y=0.0):
+        return block.device(kind, device.activ.right + gap, y, **size)
+
+    # middle channel: delay and armed run low with no track beside them; nets that share a height lie apart
+    heights = {0.6: ["delay", "armed", "stack", "rst"], 1.1: ["sense"], 1.6: ["avss"], 2.1: ["avdd"],
+               2.6: ["charge", "fire_b", "rise"], 3.1: ["delay_b"]}
+    middle = {net: y for y, nets in heights.items() for net in nets}
+    upper = max(middle.values()) + 0.65
+    # the delay node and the blanking capacitor take the left part and the pins of cmp and rst the right end,
+    # so that at the level above the sink and the capacitor lie away from the integration node
+    xds = block.device("nmos", 0.0, 0.0, w="2u", l="2u", ng=2)
+    xdz = right_of("nmos", xds, space, minimum)
+    xin = right_of("nmos", xdz, passage, minimum)
+    xbn = right_of("nmos", xin, space, double)
+    xbz = right_of("nmos", xbn, space, minimum)
+    ptap = block.device("ptap1", xbz.activ.right + passage, -0.24, w="0.78u", l="0.78u")
+    xs1s = right_of("nmos", ptap, space, starved)
+    # the armed strap passes the sense columns wider apart
+    xs1n = right_of("nmos", xs1s, wide, minimum)
+    xs2n = right_of("nmos", xs1n, passage, minimum)
+    xtn2 = right_of("nmos", xs2n, passage, minimum)
+    xtn1 = right_of("nmos", xtn2, passage, minimum)
+    xrn2 = right_of("nmos", xtn1, passage, minimum)
+    xrn1 = right_of("nmos", xrn2, space, minimum)
+    # each pmos on a strap sits over its nmos
+    xdp = block.device("pmos", xdz.activ.left, upper, **minimum)
+    ntap = block.device("ntap1", xdp.bbox.left - 0.3 - 1.0, upper, w="1u", l="1u")
+    xip = block.device("pmos", xin.activ.left, upper, **minimum)
+    xbcut = block.device("pmos", xbz.activ.left, upper, **minimum)
+    xbs = block.device("pmos", xs1s.activ.left, upper, **starved)
+    xs1p = block.device("pmos", xs1n.activ.left, upper, **minimum)
+    xs2p = block.device("pmos", xs2n.activ.left, upper, **minimum)
+    xtp2 = block.device("pmos", xtn2.activ.left, upper, **minimum)
+    xtp1 = block.device("pmos", xtn1.activ.left, upper, **minimum)
+    xrp1 = block.device("pmos", xrn2.activ.left, upper, **double)
+    xrp2 = block.device("pmos", xrn1.activ.left, upper, **double)
+    # straps between the rows, in the gap beside their devices
+    def between(left, right):
+        return (left.activ.right + right.activ.left) / 2
+
+    straps = {}
+    for net, x, nmos, pmos in [("delay", between(xdz, xin), [xin, xbn], xip),
+                               ("sleep_cut", between(xbz, ptap), [xbz], xbcut),
+                               ("armed", between(xs1s, xs1n), [xs1n], xs1p),
+                               ("armed_b", between(xs1n, xs2n), [xs2n], xs2p),
+                               ("ready", between(xs2n, xtn2), [xtn2], xtp2),
+                               ("cmp", between(xtn2, xtn1), [xtn1], xtp1),
+                               ("sleep", between(xtn1, xrn2), [xrn2], xrp1),
+                               ("delay_b", xrn1.activ.right + passage / 2, [xrn1], xrp2)]:
+        straps[net] = block.beside(x, nmos), block.beside(x, [pmos], below=False)
+    right = straps["delay_b"][0][0] + TRACK / 2 + 0.21
+    block.box("nwell", ntap.bbox.left, xdp.bbox.bottom, right, xbs.bbox.top)
+    # one psd over the row, as deep as the wider pmos draw their own, so that no notch is left between them
+    block.box("psd", xdp.activ.left - 0.18, xdp.activ.bottom - 0.3, xrp2.activ.right + 0.18, xbs.activ.top + 0.3)
+    for net in ["sleep_cut", "armed_b", "ready", "cmp", "sleep"]:
+        block.strap(*straps[net])
+    # columns beside a strap of their own net join it on metal2
+    block.jog(xdp.column(1, up=False), straps["delay"][0][0], -1)
+    block.jog(xbs.column(1, up=False), straps["armed"][0][0], -1)
+    for net, nmos, pmos in [("armed_b", xs1n, xs1p), ("ready", xs2n, xs2p)]:
+        block.jog(nmos.column(1), straps[net][0][0], 1)
+        block.jog(pmos.column(1, up=False), straps[net][0][0], -1)
+    # the capacitor's island lands on armed over the blanking devices, its ground via clear of the pmos supply stubs
+    island = xbz.activ.left + 0.25
+    block.track("delay", middle["delay"], [xds.column(1), xdz.column(1), *straps["delay"]])
+    block.track("armed", middle["armed"], [xbn.column(1), xbz.column(0), *straps["armed"]], reach=[island])
+    block.track("stack", middle["stack"], [xtn2.column(1), xtn1.column(0)])
+    block.track("rst", middle["rst"], [xrn2.column(1), xrn1.column(0)], [xrp2.column(1, up=False)], reach=[right])
+    block.track("sense", middle["sense"], [xs1s.column(1, up=False), xs1n.column(0)])
+    block.track("avss", middle["avss"], [xds.column(0), xds.column(2), xdz.column(0), xin.column(0), xbn.column(0),
+                                        xbz.column(1), ptap.tap(), xs1s.column(0), xs2n.column(0), xtn2.column(0),
+                                        xrn2.column(0), xrn1.column(1)], reach=[island - 1.12])
+    block.track("avdd", middle["avdd"], [], [ntap.tap(), xdp.column(0, up=False), xip.column(1, up=False),
+                                            xbcut.column(0, up=False), xs1p.column(0, up=False), xs2p.column(0, up=False),
+                                            xtp2.column(0, up=False), xtp1.column(1, up=False), xrp1.column(0, up=False)])
+    block.track("charge", middle["charge"], [], [xbcut.column(1, up=False), xbs.column(0, up=False)])
+    block.track("fire_b", middle["fire_b"], [xtn1.column(1)], [xtp2.column(1, up=False), xtp1.column(0, up=False)])
+    block.track("rise", middle["rise"], [], [xrp1.column(1, up=False), xrp2.column(0, up=False)])
+    block.track("delay_b", middle["delay_b"], [xin.column(1), *straps["delay_b"]], [xip.column(0, up=False)])
+    # gate channels; fire_b returns to its pull-up above the pmos
+    bottom = {"vbn": -0.6, "cmp": -0.6, "sleep": -1.1}
+    block.track("vbn", bottom["vbn"], [block.gate(xds), block.gate(xs1s)])
+    block.track("cmp", bottom["cmp"], [straps["cmp"][0]], reach=[right])
+    block.track("sleep", bottom["sleep"], [block.gate(xdz), straps["sleep_cut"][0], straps["sleep"][0]])
+    top = {"vbp": upper + 0.8, "fire_b": upper + 1.3}
+    block.track("vbp", top["vbp"], [block.gate(xbs, below=False)])
+    block.track("fire_b", top["fire_b"], [block.gate(xdp, below=False), xtp2.column(1, up=False)])
+    capacitor(block, island - 3.4 - 1.12, 0.3, 3.4, middle["armed"], middle["avss"])
+    for net in ["avss", "avdd", "vbn", "sleep", "vbp"]:
+        block.pin(net)
+    for net in ["cmp", "rst"]:
+        y, _, end = block.tracks[net][0]
+        block.pin(net, end - TRACK / 2, y)
+    # sleep_b reaches no device here; the port is kept for the level above
+    block.box("metal3", 0.0, bottom["sleep"] - TRACK / 2, 0.8, bottom["sleep"] + TRACK / 2)
+    block.pin("sleep_b", 0.3, bottom["sleep"])
+    return block
+
+
+BLOCKS = {
+    "tally_input": input_stage,
+    "tally_integrator": integrator,
+    "tally_comparator": comparator,
+    "tally_oneshot": oneshot,
+}
 
 
 def main():

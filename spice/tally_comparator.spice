@@ -33,12 +33,4 @@ xodown out sharp avss avss sg13_lv_nmos w=0.15u l=0.13u
 * sleep holds the stage low, so out is low
 xzstage stage sleep avss avss sg13_lv_nmos w=0.15u l=0.13u
 xzsharp sharp sleep_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u
-* wire estimates
-xwtail tail avss cparasitic c=1f
-xwdp dp avss cparasitic c=0.3f
-xwfirst first avss cparasitic c=0.3f
-xwfold fold avss cparasitic c=0.3f
-xwstage stage avss cparasitic c=0.5f
-xwsharp sharp avss cparasitic c=0.3f
-xwout out avss cparasitic c=0.3f
 .ends

@@ -28,11 +28,4 @@ xs1n armed_b armed sense avss sg13_lv_nmos w=0.15u l=0.13u
 xs1s sense vbn avss avss sg13_lv_nmos w=1u l=2u  $ 100 nA
 xs2p ready armed_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u
 xs2n ready armed_b avss avss sg13_lv_nmos w=0.15u l=0.13u  $ unstarved: ready must fall fast to end the trigger
-* wire estimates
-xwfire fire_b avss cparasitic c=0.5f
-xwdelay delay avss cparasitic c=0.5f
-xwdelay_b delay_b avss cparasitic c=0.3f
-xwarmed armed avss cparasitic c=0.5f
-xwarmed_b armed_b avss cparasitic c=0.3f
-xwready ready avss cparasitic c=0.5f
 .ends
