@@ -190,7 +190,9 @@ def capacitor(block, x, y, side, node, plate):
     device = block.device("cmim", x, y, w=f"{side}u", l=f"{side}u")
     middle = y + side / 2
     island = x + side + 0.6 + 0.21 + 0.31
-    block.box("topmetal1", x + side / 2, middle - 0.82, island + 0.63, middle + 0.82)
+    # below 2.68 um the PCell's top plate is narrower than TopMetal1's 1.64 um, so the strip covers it whole
+    top_plate = device.instance.cell.dbbox_per_layer(layer("topmetal1")).moved(x, y)
+    block.box("topmetal1", top_plate.left, middle - 0.82, island + 0.63, middle + 0.82)
     block.square("topvia1", island, middle, 0.42)
     block.square("metal5", island, middle, 0.62)
     block.via(island, node, "metal3", "metal5", long=["metal4"])
@@ -263,7 +265,8 @@ def integrator():
     for net in ["gate_b", "gate", "rst", "hold"]:
         block.link(net, x)
         x += PITCH
-    capacitor(block, island - 4.17, middle["int"] - 1.525, 3.05, middle["int"], middle["avss"])
+    side = 2.3
+    capacitor(block, island - side - 1.12, middle["int"] - side / 2, side, middle["int"], middle["avss"])
     for net in ["int", "vreset", "rst", "hold", "avdd", "avss"]:
         block.pin(net)
     # hold_b reaches no device here; the port is kept for the level above
@@ -479,6 +482,7 @@ def oneshot():
     double = dict(w="0.3u", l="0.13u")
     starved = dict(w="1u", l="2u")
     space, passage, wide = 0.35, 0.7, 1.1
+    blanking = 2.8
 
     def right_of(kind, device, gap, size, y=0.0):
         return block.device(kind, device.activ.right + gap, y, **size)
@@ -490,7 +494,7 @@ def oneshot():
     upper = max(middle.values()) + 0.65
     # the delay node and the blanking capacitor take the left part and the pins of cmp and rst the right end,
     # so that at the level above the sink and the capacitor lie away from the integration node
-    xds = block.device("nmos", 0.0, 0.0, w="2u", l="2u", ng=2)
+    xds = block.device("nmos", 0.0, 0.0, w="5.5u", l="2u", ng=5)
     xdz = right_of("nmos", xds, space, minimum)
     xin = right_of("nmos", xdz, passage, minimum)
     xbn = right_of("nmos", xin, space, double)
@@ -544,12 +548,13 @@ def oneshot():
         block.jog(pmos.column(1, up=False), straps[net][0][0], -1)
     # the capacitor's island lands on armed over the blanking devices, its ground via clear of the pmos supply stubs
     island = xbz.activ.left + 0.25
-    block.track("delay", middle["delay"], [xds.column(1), xdz.column(1), *straps["delay"]])
+    sink = range(len(xds.columns))
+    block.track("delay", middle["delay"], [*(xds.column(k) for k in sink[1::2]), xdz.column(1), *straps["delay"]])
     block.track("armed", middle["armed"], [xbn.column(1), xbz.column(0), *straps["armed"]], reach=[island])
     block.track("stack", middle["stack"], [xtn2.column(1), xtn1.column(0)])
     block.track("rst", middle["rst"], [xrn2.column(1), xrn1.column(0)], [xrp2.column(1, up=False)], reach=[right])
     block.track("sense", middle["sense"], [xs1s.column(1, up=False), xs1n.column(0)])
-    block.track("avss", middle["avss"], [xds.column(0), xds.column(2), xdz.column(0), xin.column(0), xbn.column(0),
+    block.track("avss", middle["avss"], [*(xds.column(k) for k in sink[::2]), xdz.column(0), xin.column(0), xbn.column(0),
                                         xbz.column(1), ptap.tap(), xs1s.column(0), xs2n.column(0), xtn2.column(0),
                                         xrn2.column(0), xrn1.column(1)], reach=[island - 1.12])
     block.track("avdd", middle["avdd"], [], [ntap.tap(), xdp.column(0, up=False), xip.column(1, up=False),
@@ -567,7 +572,7 @@ def oneshot():
     top = {"vbp": upper + 0.8, "fire_b": upper + 1.3}
     block.track("vbp", top["vbp"], [block.gate(xbs, below=False)])
     block.track("fire_b", top["fire_b"], [block.gate(xdp, below=False), xtp2.column(1, up=False)])
-    capacitor(block, island - 3.4 - 1.12, 0.3, 3.4, middle["armed"], middle["avss"])
+    capacitor(block, island - blanking - 1.12, 0.3, blanking, middle["armed"], middle["avss"])
     for net in ["avss", "avdd", "vbn", "sleep", "vbp"]:
         block.pin(net)
     for net in ["cmp", "rst"]:

@@ -7,7 +7,7 @@ xtn1 fire_b cmp stack avss sg13_lv_nmos w=0.15u l=0.13u
 xtn2 stack ready avss avss sg13_lv_nmos w=0.15u l=0.13u
 * pulse delay: filled at once by the trigger, then emptied by a starved sink
 xdp delay fire_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u  $ fills delay in about 0.1 ns, well before ready ends the trigger
-xds delay vbn avss avss sg13_lv_nmos w=2u l=2u ng=2  $ 200 nA, two wide fingers: the pulse moves least over corners; the rest of the pulse is this sink emptying delay
+xds delay vbn avss avss sg13_lv_nmos w=5.5u l=2u ng=5  $ 550 nA in 1.1 um fingers, the pulse moves least over corners; the pulse is this sink emptying delay and its 3 fF of wiring
 xdz delay sleep avss avss sg13_lv_nmos w=0.15u l=0.13u  $ holds delay low in sleep, when vbn is gone
 * rst = nor(delay_b, sleep)
 xip delay_b delay avdd avdd sg13_lv_pmos w=0.15u l=0.13u
@@ -20,7 +20,7 @@ xrn2 rst sleep avss avss sg13_lv_nmos w=0.15u l=0.13u
 xbn armed delay avss avss sg13_lv_nmos w=0.3u l=0.13u  $ empties 18 fF in about 0.2 ns, so ready ends the trigger 0.4 ns after it started
 xbcut charge sleep avdd avdd sg13_lv_pmos w=0.15u l=0.13u  $ sleep cut
 xbs armed vbp charge avdd sg13_lv_pmos w=1u l=2u  $ 100 nA, twin of the vbp reference
-xbc armed avss cap_cmim w=3.4u l=3.4u  $ 18 fF, filled by 100 nA to the threshold of xs1p in 130 to 210 ns
+xbc armed avss cap_cmim w=2.8u l=2.8u  $ 12.2 fF: with about 5 fF of wiring, filled by 100 nA to the threshold of xs1p in 125 to 200 ns
 xbz armed sleep avss avss sg13_lv_nmos w=0.15u l=0.13u  $ blanked in sleep and for one blanking time after it
 * sense, starved on the first pull-down: bounded crowbar on the slow ramp of armed
 xs1p armed_b armed avdd avdd sg13_lv_pmos w=0.15u l=0.13u
