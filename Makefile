@@ -5,6 +5,7 @@ COSIM_LIB := $(COSIM_DIR)/tally_cosim.so
 COSIM_PORTS := $(COSIM_DIR)/tally_cosim_obj_dir/outputs.h
 LOGIC_DIR := build/logic
 GDS_DIR := build/gds
+DRAWN := tally_input tally_integrator tally_comparator tally_oneshot
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONTROLLER_BENCH := tb/tick_source.sv tb/tally_controller_tb.sv
@@ -13,7 +14,7 @@ IVERILOG := iverilog -g2012 -Wall
 VVP := vvp -n
 NGSPICE := ngspice
 
-.PHONY: all setup test signoff cosim logic layout clean
+.PHONY: all setup test signoff cosim logic layout extracted picture clean
 
 all: signoff
 
@@ -24,7 +25,7 @@ test: setup cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s logic
 
-signoff: setup cosim layout
+signoff: setup cosim extracted
 	signoff run signoff/tally.toml
 
 clean:
@@ -46,6 +47,16 @@ $(COSIM_LIB): $(COSIM_WRAPPER) $(RTL)
 layout:
 	mkdir -p $(GDS_DIR)
 	OUT=$(GDS_DIR) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frontend.py
+
+# Magic extracts each finger as a device of its own; the benches simulate the fingers joined
+extracted: layout
+	signoff extract signoff/tally.toml $(DRAWN)
+	mkdir -p build/merged
+	for cell in $(DRAWN); do python3 layout/parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+# doc/frontend_layout.png is committed; this target remakes it from the drawn blocks
+picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 logic:
 	mkdir -p $(LOGIC_DIR)
