@@ -50,7 +50,7 @@ layout:
 
 # Magic extracts each finger as a device of its own; the benches simulate the fingers joined
 extracted: layout
-	signoff extract signoff/tally.toml $(DRAWN)
+	signoff extract -D merged= signoff/tally.toml $(DRAWN)
 	mkdir -p build/merged
 	for cell in $(DRAWN); do python3 layout/parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 

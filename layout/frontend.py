@@ -341,138 +341,295 @@ def input_stage():
     return block
 
 
+def path(block, metal, points, width=None):
+    # wire through the points
+    half = (width or (0.16 if metal == "metal1" else 0.2)) / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        block.box(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def landing(block, point):
+    # metal1 over a gate contact
+    x, y = point[:2]
+    block.box("metal1", x - CONTACT / 2, y - CONTACT / 2 - 0.05, x + CONTACT / 2, y + CONTACT / 2 + 0.05)
+
+
+def spread(block, x, y):
+    # a via pad on a short column is under the metal1 area rule
+    block.box("metal1", x - CUT / 2 - CUT_END, y - 0.17, x + CUT / 2 + CUT_END, y + 0.17)
+
+
+def strip(block, devices, x, below=True, gap=0.2):
+    # narrow poly over the fingers, widened only at the contact: poly over field loads a node more than metal
+    side = -1 if below else 1
+    pad = CONTACT + 2 * POLY_AROUND_CONTACT
+    for device in devices:
+        near = (device.activ.bottom if below else device.activ.top) + side * gap
+        for finger in device.gates:
+            block.box("gatpoly", finger.left, finger.center().y, finger.right, near + side * CONTACT)
+        block.box("gatpoly", min(device.gates[0].left, x), near, max(device.gates[-1].right, x), near + side * CONTACT)
+    y = near + side * pad / 2
+    block.square("gatpoly", x, y, pad)
+    block.square("cont", x, y, CONTACT)
+    landing(block, (x, y))
+    return x, y, side
+
+
+def inverter(block, lower, upper, y):
+    # one gate line from nmos to pmos, contacted on its left
+    finger = upper.gates[0]
+    block.box("gatpoly", finger.left, lower.gates[0].top, finger.right, finger.bottom)
+    x = finger.right - CONTACT / 2 - POLY_AROUND_CONTACT
+    block.box("gatpoly", x - CONTACT / 2 - POLY_AROUND_CONTACT, y - CONTACT / 2 - POLY_AROUND_CONTACT,
+              finger.right, y + CONTACT / 2 + POLY_AROUND_CONTACT)
+    block.square("cont", x, y, CONTACT)
+    landing(block, (x, y))
+    return x, y
+
+
 def comparator():
     block = Block("tally_comparator")
     half = dict(w="0.5u", l="0.3u")
     short = dict(w="0.15u", l="0.13u")
     load = dict(w="0.6u", l="0.45u", ng=2)
     cross = dict(w="0.3u", l="0.45u")
-    # nmos row
-    xlp, xxp, xxn, xln = row(block, "nmos", [load, cross, cross, load], 1.4, 0.0, gap=0.35)
-    ptap = block.device("ptap1", xln.bbox.right + 0.8, -0.24, w="0.78u", l="0.78u")
-    xmf = row(block, "nmos", [load], ptap.activ.right + 0.6, 0.0)[0]
-    xcf, xcf2, xmdown, xzstage = row(block, "nmos", [
-        dict(w="0.5u", l="0.13u"), dict(w="0.3u", l="0.13u"), dict(w="1.8u", l="0.45u", ng=6), short],
-        xmf.bbox.right + 0.8, 0.0, gap=0.35)
-    # middle channel levels
-    levels = [1.2 + k * PITCH for k in range(7)]
-    avss, foldcut, dp, stage, first, avdd, tail = levels
-    amid = foldcut
-    foldmid = out = dp
-    outp = stage
-    cutmid = fold = sharp = first
-    starve = tail
-    upper = levels[-1] + 0.9
+    cut = dict(w="1u", l="0.13u")
+    double = dict(w="0.3u", l="0.13u")
+    # the pair sits higher than the other pmos, to leave room for dp and first under it
+    pair_y, upper = 2.2, 1.5
+    # loads on shared avss diffusions
+    xln, xxp, xlp = chain(block, "nmos", [load, cross, load], 1.6, 0.0)
+    xxn, xmf = chain(block, "nmos", [cross, load], xlp.activ.right + 0.6, 0.0)
     # input pair in a common-centroid line A B B A between end dummies, all in one orientation:
-    # the pair's offset sets the trip point, and the centroid cancels a linear gradient across the line
-    ntap_tail = block.device("ntap1", 0.0, upper, w="1u", l="1u")
-    pair = row(block, "pmos", [half] * 6, 1.61, upper, gap=0.0)
+    # the pair's offset sets the trip point, and the centroid cancels a linear gradient across the line;
+    # the line is centred over the loads, so that each drain drops straight to its side
+    drains = [xln.column(1)[0], xxp.column(1)[0], xlp.column(2)[0], xxn.column(0)[0]]
+    probe = block.device("pmos", 0.0, pair_y, **half)
+    pitch = probe.bbox.right - probe.activ.left
+    width = 5 * pitch + probe.activ.width()
+    probe.instance.delete()
+    start = sum(drains) / len(drains) - width / 2
+    ntap_tail = block.device("ntap1", start - 1.61, pair_y, w="1u", l="1u")
+    pair = row(block, "pmos", [half] * 6, start, pair_y, gap=0.0)
     left, xmp_a, xmn_a, xmn_b, xmp_b, right = pair
-    # avdd row
-    xmcut2, xmcut = row(block, "pmos", [dict(w="1u", l="0.13u")] * 2, right.activ.right + 1.26, upper, gap=0.0)
-    ntap = block.device("ntap1", xmcut.bbox.right + 0.3, upper, w="1u", l="1u")
-    xlf = row(block, "pmos", [dict(w="0.6u", l="0.5u")], ntap.activ.right + 0.61, upper)[0]
-    xpfold, xmup, xzsharp = row(block, "pmos", [short, dict(w="1.8u", l="0.5u", ng=3), short],
-                                xlf.bbox.right + 0.49, upper, gap=0.0)
-    # stage link opening
-    opening = max(xzstage.activ.right, xzsharp.activ.right) + 0.4
-    xadown, xacut, xodown = row(block, "nmos", [dict(w="0.27u", l="0.45u"), dict(w="0.6u", l="0.13u"), short],
-                                opening + 0.4, 0.0, gap=0.35)
-    xaup, xoup, xocut = row(block, "pmos", [dict(w="0.3u", l="0.13u"), short, dict(w="0.3u", l="0.13u")],
-                            opening + 0.4, upper, gap=0.0)
-    supplied = [xmcut2, xmcut, xlf, xpfold, xmup, xzsharp, xaup, xoup, xocut]
-    # wells and implants
-    block.box("nwell", ntap_tail.bbox.left, ntap_tail.bbox.bottom, right.bbox.right, ntap_tail.bbox.top)
-    for group in (pair, supplied[:2], supplied[2:]):
-        block.box("psd", group[0].activ.left - 0.18, upper - 0.18, group[-1].activ.right + 0.18,
-                  max(d.activ.top for d in group) + 0.18)
-    # dummies on one plate
-    for dummy in (left, right):
-        x, y, _ = block.gate(dummy, below=False)
-        block.box("metal1", dummy.columns[0].left, dummy.activ.bottom, dummy.columns[-1].right, y + CONTACT / 2 + 0.05)
-    # middle channel
-    block.track("avss", avss, [xlp.column(0), xlp.column(2), xxp.column(1), xxn.column(1), xln.column(0), xln.column(2),
-                               ptap.tap(), xmf.column(0), xmf.column(2)] + [xmdown.column(k) for k in (0, 2, 4, 6)]
-                + [xzstage.column(0), xacut.column(1), xodown.column(1)])
-    block.track("dp", dp, [xlp.column(1), xxp.column(0)], [xmp_a.column(1, up=False), xmp_b.column(1, up=False)])
-    block.track("foldcut", foldcut, [xmf.column(1), xcf.column(0)])
-    block.track("amid", amid, [xadown.column(1), xacut.column(0)])
-    block.track("outp", outp, [], [xoup.column(1, up=False), xocut.column(0, up=False)])
-    block.track("first", first, [xxn.column(0), xln.column(1)], [xmn_a.column(1, up=False), xmn_b.column(1, up=False)])
-    block.track("foldmid", foldmid, [xcf.column(1), xcf2.column(0)])
-    block.track("out", out, [xodown.column(0)], [xoup.column(0, up=False)])
-    block.track("tail", tail, [], [ntap_tail.tap()] + [d.column(0, up=False) for d in pair] + [xmcut2.column(0, up=False)])
-    block.track("stage", stage, [xmdown.column(k) for k in (1, 3, 5)] + [xzstage.column(1)],
-                [xmup.column(1, up=False), xmup.column(3, up=False)])
-    block.track("cutmid", cutmid, [], [xmcut2.column(1, up=False), xmcut.column(0, up=False)])
-    block.track("fold", fold, [xcf2.column(1)], [xlf.column(0, up=False), xpfold.column(1, up=False)])
-    block.track("avdd", avdd, [], [ntap.tap(), xlf.column(1, up=False), xpfold.column(0, up=False), xmup.column(0, up=False),
-                                   xmup.column(2, up=False), xzsharp.column(0, up=False), xocut.column(1, up=False)])
-    block.track("sharp", sharp, [xadown.column(0)], [xzsharp.column(1, up=False), xaup.column(0, up=False)])
-    block.track("starve", starve, [], [xaup.column(1, up=False)])
-    # gate channels
-    bottom = [-0.9 - k * PITCH for k in range(3)]
-    block.track("dp", bottom[0], [block.gate(xlp), block.gate(xxn), block.gate(xmf)])
-    block.track("sleep_b", bottom[0], [block.gate(xcf2), block.gate(xacut)])
-    block.track("tail", bottom[1], [block.gate(xcf)])
-    block.track("stage", bottom[1], [block.gate(xadown)])
-    block.track("sharp", bottom[1], [block.gate(xodown)])
-    block.track("first", bottom[2], [block.gate(xxp), block.gate(xln), block.gate(xmdown)])
-    block.track("sleep", bottom[2], [block.gate(xzstage)])
-    top = [max(d.activ.top for d in pair + supplied) + 0.8 + k * PITCH for k in range(3)]
-    # inp under the vbp track
-    block.track("inp", top[0], [block.gate(xmp_a, below=False), block.gate(xmp_b, below=False)])
-    block.track("sleep", top[0], [block.gate(d, below=False) for d in (xmcut2, xmcut, xocut)])
-    block.track("sleep_b", top[1], [block.gate(xpfold, below=False), block.gate(xzsharp, below=False)])
-    block.track("inn", top[2], [block.gate(xmn_a, below=False), block.gate(xmn_b, below=False)])
-    block.track("fold", top[2], [block.gate(xlf, below=False), block.gate(xmup, below=False)])
-    block.track("stage", top[2], [block.gate(xaup, below=False)])
-    block.track("sharp", top[2], [block.gate(xoup, below=False)])
-    # xmtail takes three rows and the first two fingers of the fourth; xsup takes that row's other nine
-    supply_bus = top[-1] + 0.5
-    feed_bus = supply_bus + 0.5
-    rows, contact, strips = stack(block, [dict(w="11u", l="2u", ng=11)] * 4, 0.6, feed_bus + 0.5)
-    starve_bus = rows[-1].activ.top + 0.5
+    well_edge = right.bbox.right
+    # tail cuts beside the pair's well
+    xmcut2, xmcut = chain(block, "pmos", [cut, cut], well_edge + 0.62 + 0.31, upper)
+    # fold path in one column
+    xlf_x = max(xmcut.activ.right + 0.35 + 0.87 + 0.35, xmf.activ.right + 0.6 + 0.81 + 0.3 + 0.66 - 0.15)
+    xlf, xmup = chain(block, "pmos", [dict(w="0.6u", l="0.5u"), dict(w="1.8u", l="0.5u", ng=3)], xlf_x, upper)
+    xpfold = block.device("pmos", xlf.activ.left - 0.35 - 0.87, upper, **short)
+    fold_x = xlf.column(0)[0]
+    xcf2 = block.device("nmos", fold_x - 0.66, 0.0, **double)
+    xcf = block.device("nmos", xcf2.activ.left - 0.3 - 0.81, 0.0, w="0.5u", l="0.13u")
+    # gain stage and first inverter
+    xmdown, xzstage = chain(block, "nmos", [dict(w="1.8u", l="0.45u", ng=6), short], xcf2.activ.right + 0.35, 0.0)
+    xadown = block.device("nmos", xzstage.activ.right + 0.35, 0.0, w="0.27u", l="0.45u")
+    # inverter pmos on one diffusion
+    xaup, xzsharp, xocut, xoup = chain(block, "pmos", [double, short, double, short],
+                                       xadown.gates[0].center().x - 0.405, upper)
+    xodown = block.device("nmos", xoup.activ.left, 0.0, **short)
+    xacut = block.device("nmos", xodown.activ.right + 0.6, 0.0, w="0.6u", l="0.13u")
+    ptaps = [block.device("ptap1", xln.activ.left - 1.38, -0.24, w="0.78u", l="0.78u"),
+             block.device("ptap1", xacut.activ.right + 0.9, -0.24, w="0.78u", l="0.78u")]
+    ntap = block.device("ntap1", (xmup.activ.right + xaup.activ.left) / 2 - 0.5, upper, w="1u", l="1u")
+    # stack: xsup takes the last three fingers of the lower three rows, right above xaup, and xmtail the rest
+    top_gates = max(d.activ.top for d in [xmcut, xmup, xlf]) + 0.35
+    tracks = {"sleep_b": top_gates + 0.8, "sleep": top_gates + 1.3, "inp": pair_y + 1.5, "inn": pair_y + 2.0}
+    starve_bus = tracks["sleep"] + 1.0
+    rows, contact, strips = stack(block, [dict(w="11u", l="2u", ng=11)] * 4, 0.6, starve_bus + 0.5)
+    feed_bus = rows[-1].activ.top + 0.5
+    supply_bus = feed_bus + 0.5
     count = len(rows[0].columns)
-    # buses and straps
-    sources = [column_strap(block, rows, k, low=supply_bus) for k in range(0, count, 2)]
-    drains = [column_strap(block, rows if k == 1 else rows[:-1], k, low=feed_bus) for k in range(1, count, 2)]
-    starves = [column_strap(block, rows[-1:], k, high=starve_bus) for k in range(3, count, 2)]
+    sources = [column_strap(block, rows, k, high=supply_bus) for k in range(0, count, 2)]
+    supplied = (count - 3, count - 1)
+    feeds = [column_strap(block, rows[3:] if k in supplied else rows, k, high=feed_bus) for k in range(1, count, 2)]
+    starves = [column_strap(block, rows[:3], k, low=starve_bus) for k in supplied]
     for x in sources:
         block.via(x, supply_bus, "metal1", "metal3", long=["metal2"])
-    for x in drains:
+    for x in feeds:
         block.via(x, feed_bus, "metal1", "metal3", long=["metal2"])
     for x in starves:
         block.via(x, starve_bus, "metal1", "metal3", toward=-1, long=["metal2"])
-    block.track("avdd", supply_bus, [], reach=sources)
-    block.track("feed", feed_bus, [], reach=drains)
-    block.track("starve", starve_bus, [], reach=starves)
-    # feed and avdd risers
-    block.rise((xmcut.columns[1].center().x, xmcut.activ.top - 0.3), feed_bus)
-    block.rise(xmup.column(0, up=False)[:2], supply_bus)
-    # the avdd well reaches over the gate channel, so that the one tap between the cuts also serves the stack
-    block.box("nwell", xmcut2.bbox.left, upper - 0.31, rows[0].bbox.right, rows[-1].bbox.top)
-    block.box("nwell", rows[0].bbox.left, rows[0].bbox.bottom, rows[0].bbox.right, rows[-1].bbox.top)
-    # vbp down the left side
-    block.track("vbp", top[1], [], reach=[contact, xmp_b.activ.right])
-    block.box("metal2", contact - TRACK / 2, top[1], contact + TRACK / 2, strips[-1])
-    block.via(contact, top[1], "metal2", "metal3")
-    # links beside and between rows
-    block.link("dp", xlp.activ.left - 0.4)
-    block.link("first", xln.activ.right + 0.4)
-    block.link("tail", xmf.activ.right + 0.4)
-    block.link("fold", xlf.activ.right + 0.4)
-    block.link("stage", opening)
-    x = xodown.bbox.right + 0.8
-    for net in ["sharp", "sleep", "sleep_b", "starve"]:
-        block.link(net, x)
-        x += PITCH
-    # port pins
-    for net in ["inp", "inn", "out", "vbp", "sleep", "sleep_b", "avdd", "avss"]:
-        block.pin(net)
+    path(block, "metal3", [(sources[0], supply_bus), (sources[-1], supply_bus)], TRACK)
+    path(block, "metal3", [(feeds[0], feed_bus), (feeds[-1], feed_bus)], TRACK)
+    path(block, "metal3", [(min(starves[0], xaup.column(0)[0]), starve_bus), (starves[-1], starve_bus)], TRACK)
+    # the generated buried layer lies 1 um inside the well; the tap's own sits wholly within its width
+    ntap_stack = block.device("ntap1", rows[-1].bbox.left + 1.25, rows[-1].activ.top + 0.6, w="1u", l="1u")
+    block.via(ntap_stack.tap()[0], supply_bus, "metal1", "metal3", long=["metal2"])
+    # wells
+    block.box("nwell", ntap_tail.bbox.left, pair_y - 0.31, well_edge, ntap_tail.bbox.top)
+    block.box("nwell", xmcut2.bbox.left, upper - 0.31, sources[-1] + 1.0, rows[0].bbox.bottom + 0.01)
+    block.box("nwell", rows[0].bbox.left, rows[0].bbox.bottom, rows[0].bbox.right, ntap_stack.bbox.top)
+    # supply rails over the rows
+    low_rail = 0.15
+    avss = [ptaps[0].tap(), ptaps[1].tap(), xln.column(0), xln.column(2), xlp.column(1), xxn.column(1), xmf.column(2)]
+    avss += [xmdown.column(k) for k in (0, 2, 4, 6)] + [xodown.column(0), xacut.column(1)]
+    for point in avss:
+        block.via(point[0], low_rail, "metal1", "metal2")
+        spread(block, point[0], low_rail)
+    path(block, "metal2", [(ptaps[0].tap()[0], low_rail), (ptaps[1].tap()[0], low_rail)], 0.29)
+    high_rail = upper + 0.15
+    avdd = [xpfold.column(0), xlf.column(1), xmup.column(2), ntap.tap(), xzsharp.column(1)]
+    for point in avdd:
+        block.via(point[0], high_rail, "metal1", "metal3", long=["metal2"])
+        spread(block, point[0], high_rail)
+    # outp is only the shared diffusion; its column keeps the area rule
+    spread(block, xocut.column(1)[0], high_rail)
+    riser = sources[-1]
+    path(block, "metal3", [(xpfold.column(0)[0], high_rail), (max(riser, xzsharp.column(1)[0]), high_rail)], 0.29)
+    block.via(riser, high_rail, "metal3", "metal4")
+    block.via(riser, supply_bus, "metal3", "metal4")
+    path(block, "metal4", [(riser, high_rail), (riser, supply_bus)])
+    # tail to the cuts and cascode
+    tail_rail = pair_y + 0.25
+    for dummy in (left, right):
+        x, y, _ = block.gate(dummy, below=False)
+        block.box("metal1", dummy.columns[0].left, dummy.activ.bottom, dummy.columns[-1].right, y + CONTACT / 2 + 0.05)
+    tails = [ntap_tail.tap()[0]] + [d.column(0)[0] for d in pair]
+    for x in tails:
+        block.via(x, tail_rail, "metal1", "metal3", toward=-1, long=["metal2"])
+    cut_x = xmcut2.column(0)[0]
+    block.via(cut_x, upper + 0.25, "metal1", "metal3", toward=-1, long=["metal2"])
+    cascode = block.gate(xcf, below=False)
+    landing(block, cascode)
+    block.via(cascode[0], cascode[1], "metal1", "metal3", long=["metal1", "metal2"])
+    path(block, "metal3", [(tails[0], tail_rail), (cut_x, tail_rail), (cut_x, cascode[1]), cascode[:2]], TRACK)
+    # inp runs below inn, so that its only neighbours are the tail rail and the quiet inn
+    for net, devices in (("inp", (xmp_a, xmp_b)), ("inn", (xmn_a, xmn_b))):
+        ends = []
+        for device in devices:
+            x, y, _ = block.gate(device, below=False)
+            landing(block, (x, y))
+            block.via(x, y, "metal1", "metal2", long=["metal1"])
+            path(block, "metal2", [(x, y), (x, tracks[net])])
+            block.via(x, tracks[net], "metal2", "metal3", toward=-1)
+            ends.append(x)
+        path(block, "metal3", [(ends[0], tracks[net]), (ends[1], tracks[net])], TRACK)
+        block.pin(net, ends[0], tracks[net])
+    # first and dp between the rows
+    first_y, dp_y = pair_y - 0.45, 0.95
+    first_points = [xmn_a.column(1)[0], xmn_b.column(1)[0], xln.column(1)[0], xxn.column(0)[0]]
+    for device in (xmn_a, xmn_b):
+        x = device.column(1)[0]
+        path(block, "metal1", [(x, device.activ.bottom), (x, first_y)])
+    for device, index in ((xln, 1), (xxn, 0)):
+        x = device.column(index)[0]
+        path(block, "metal1", [(x, device.activ.top), (x, first_y)])
+    path(block, "metal1", [(min(first_points), first_y), (max(first_points), first_y)])
+    dp_points = []
+    for device in (xmp_a, xmp_b):
+        x, y = device.column(1, up=False)
+        block.via(x, y, "metal1", "metal2", toward=-1)
+        path(block, "metal2", [(x, y), (x, dp_y)])
+        dp_points.append(x)
+    for device, index in ((xxp, 1), (xlp, 2)):
+        x = device.column(index)[0]
+        path(block, "metal1", [(x, device.activ.top), (x, dp_y)])
+        block.via(x, dp_y, "metal1", "metal2")
+        dp_points.append(x)
+    path(block, "metal2", [(min(dp_points), dp_y), (max(dp_points), dp_y)])
+    # load gates, contacted under the diodes
+    for x, devices in ((xln.column(1)[0], [xln, xxp]), (xlp.column(2)[0], [xlp, xxn, xmf])):
+        contact_point = strip(block, devices, x)
+        path(block, "metal1", [(x, 0.1), contact_point[:2]])
+    # first under the row
+    first_low = -0.95
+    gain_contact = strip(block, [xmdown], xmdown.gates[0].center().x)
+    near_first = xxn.column(0)[0]
+    path(block, "metal1", [(near_first, 0.1), (near_first, first_low)])
+    path(block, "metal1", [gain_contact[:2], (gain_contact[0], first_low)])
+    for x in (near_first, gain_contact[0]):
+        block.via(x, first_low, "metal1", "metal2")
+    path(block, "metal2", [(near_first, first_low), (gain_contact[0], first_low)])
+    # foldcut, foldmid and fold
+    bridge = -0.75
+    path(block, "metal1", [(xmf.column(1)[0], 0.1), (xmf.column(1)[0], bridge), (xcf.column(0)[0], bridge),
+                           (xcf.column(0)[0], 0.1)])
+    path(block, "metal1", [(xcf.column(1)[0], 0.1), (xcf2.column(0)[0], 0.1)])
+    path(block, "metal1", [(fold_x, xcf2.activ.top - 0.1), (fold_x, xlf.activ.bottom + 0.1)])
+    path(block, "metal1", [(xpfold.column(1)[0], upper + 0.15), (fold_x, upper + 0.15)])
+    fold_contact = strip(block, [xlf, xmup], fold_x, below=False, gap=0.35)
+    path(block, "metal1", [(fold_x, xlf.activ.top - 0.1), fold_contact[:2]])
+    # stage bar above the nmos row
+    stage_y = 0.8
+    stage_gate = inverter(block, xadown, xaup, stage_y)
+    stage_points = [xmdown.column(k) for k in (1, 3, 5)] + [xzstage.column(1)]
+    for x, _ in stage_points:
+        path(block, "metal1", [(x, 0.2), (x, stage_y)])
+    for k in (1, 3):
+        x = xmup.column(k)[0]
+        path(block, "metal1", [(x, upper + 0.1), (x, stage_y)])
+    path(block, "metal1", [(stage_points[0][0], stage_y), stage_gate])
+    # sharp to the output inverter
+    sharp_gate = inverter(block, xodown, xoup, stage_y)
+    low_x, high_x = xadown.column(1)[0], xaup.column(1)[0]
+    turn = upper - 0.3
+    path(block, "metal1", [(low_x, 0.15), (low_x, turn), (high_x, turn), (high_x, upper + 0.15)])
+    path(block, "metal1", [(low_x, stage_y), sharp_gate])
+    # output, clear of its gate line
+    out_x = xoup.column(1)[0]
+    out_far = out_x + 0.36
+    path(block, "metal1", [(out_x, 0.15), (out_far, 0.15), (out_far, upper + 0.15), (out_x, upper + 0.15)])
+    out_y = stage_y + 0.3
+    block.via(out_far, out_y, "metal1", "metal3", long=["metal2"])
+    path(block, "metal3", [(out_far, out_y), (out_far + 0.8, out_y)], TRACK)
+    block.pin("out", out_far + 0.5, out_y)
+    # amid under the row
+    amid_x = xadown.column(0)[0]
+    path(block, "metal1", [(amid_x, 0.15), (amid_x, bridge), (xacut.column(0)[0], bridge), (xacut.column(0)[0], 0.1)])
+    # starve and feed
+    starve_x = xaup.column(0)[0]
+    block.via(starve_x, high_rail, "metal1", "metal2", toward=1)
+    spread(block, starve_x, high_rail)
+    path(block, "metal2", [(starve_x, high_rail), (starve_x, starve_bus)])
+    block.via(starve_x, starve_bus, "metal2", "metal3", toward=-1)
+    feed_x, feed_y = xmcut.column(1)[0], upper + 0.6
+    block.via(feed_x, feed_y, "metal1", "metal4", long=["metal2", "metal3"])
+    path(block, "metal4", [(feed_x, feed_y), (feed_x, feed_bus)])
+    block.via(feed_x, feed_bus, "metal3", "metal4")
+    # control gates, linked at the right end
+    sleep_low, sleep_b_low = -2.1, -1.6
+    controls = {"sleep": [block.beside(xmcut.column(0)[0], [xmcut2, xmcut], below=False),
+                          block.gate(xocut, below=False)],
+                "sleep_b": [block.gate(xpfold, below=False), block.gate(xzsharp, below=False)]}
+    lows = {"sleep": [block.gate(xzstage)],
+            "sleep_b": [block.gate(xcf2), block.beside(xacut.activ.right + 0.3, [xacut])]}
+    link = ptaps[1].bbox.right + 0.8
+    for net in ("sleep_b", "sleep"):
+        high, low = tracks[net], {"sleep": sleep_low, "sleep_b": sleep_b_low}[net]
+        for point in controls[net]:
+            # the via sits above the contact, clear of the supply vias on the columns beside it
+            landing(block, point)
+            above = point[1] + 0.45
+            path(block, "metal1", [point[:2], (point[0], above)])
+            block.via(point[0], above, "metal1", "metal2")
+            path(block, "metal2", [(point[0], above), (point[0], high)])
+            block.via(point[0], high, "metal2", "metal3", toward=-1)
+        for point in lows[net]:
+            landing(block, point)
+            path(block, "metal1", [point[:2], (point[0], low)])
+            block.via(point[0], low, "metal1", "metal3", toward=-1, long=["metal2"])
+        path(block, "metal3", [(min(p[0] for p in controls[net]), high), (link, high)], TRACK)
+        path(block, "metal3", [(min(p[0] for p in lows[net]), low), (link, low)], TRACK)
+        for y in (high, low):
+            block.via(link, y, "metal2", "metal3")
+        path(block, "metal2", [(link, low), (link, high)])
+        block.pin(net, link - 0.6, high)
+        link += PITCH
+    # vbp beside the stack
+    path(block, "metal2", [(contact, strips[0]), (contact, strips[-1])])
+    block.via(contact, strips[0], "metal2", "metal3")
+    path(block, "metal3", [(contact, strips[0]), (contact - 0.8, strips[0])], TRACK)
+    block.pin("vbp", contact - 0.5, strips[0])
+    # supplies
+    block.via(ptaps[0].tap()[0], low_rail, "metal2", "metal3")
+    path(block, "metal3", [(ptaps[0].tap()[0], low_rail), (ptaps[0].tap()[0] - 0.6, low_rail)], TRACK)
+    block.pin("avss", ptaps[0].tap()[0] - 0.3, low_rail)
+    block.pin("avdd", riser, high_rail)
     # vbn reaches no device here; the port is kept for the level above
-    block.box("metal3", 1.0, top[2] - TRACK / 2, 1.8, top[2] + TRACK / 2)
-    block.pin("vbn", 1.3, top[2])
+    block.box("metal3", ptaps[0].bbox.left, sleep_low - TRACK / 2, ptaps[0].bbox.left + 0.8, sleep_low + TRACK / 2)
+    block.pin("vbn", ptaps[0].bbox.left + 0.3, sleep_low)
     return block
 
 
