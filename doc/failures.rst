@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what was seen, its cause and the fix. Figures name the bench and corner that gave
-them. All runs are on schematics.
+them. The notes up to the front end's layout are on schematics; those under that heading are on the
+drawn and extracted front end.
 
 Input stage cascode
 -------------------
@@ -484,3 +485,72 @@ Power-down edge with a tight tolerance
 reltol 1e-5, 1e-6, or 1e-5 with trtol 1, and finished with reltol 1e-4. The cause was not found in
 this work. ``pdcurrent`` holds the channel in power-down and has no comparator crossing, so it keeps
 reltol 1e-4 and reads 28.6 nA.
+
+Front end layout
+----------------
+
+The notes below come from runs of single benches (``signoff sim``) on the extracted front end, with
+the trim DAC and the bias still schematics.
+
+Drain nodes of the two paths
+----------------------------
+
+The first drawing of the input stage ran each cascode drain on a track of its own to its two
+switches, and the node device sat at the far end of the switch row. Extraction gave 7.9 fF on
+``det_c`` and 6.1 fF on ``ref_c``, and 1.9 fF between ``joined`` and ``ref_c`` against 0.6 fF
+between ``joined`` and ``det_c``. While one path counts, its drain follows the node and the other
+path's drain sits at VRESET, so the wire between ``joined`` and the idle drain adds to the packet of
+one path and not of the other: about 2.5 fF, or 10 % of the node, between calibration and counting.
+The block is now drawn mirror-symmetric about the joined diffusion. The cascodes face each other
+across the two select switches, so that ``det_c``, ``joined`` and ``ref_c`` are shared diffusions,
+the node device sits under the joined diffusion, and the two drains' tracks share one height either
+side of the axis, with a free track between them and ``vreset``. Extraction now gives 2.52 fF on
+each drain, 0.64 fF from ``joined`` to each, and equal couplings elsewhere.
+
+Node capacitance on the drawn blocks
+------------------------------------
+
+With the input stage and the integrator extracted and the 14.4 fF cmim, ``channel`` at typ searched
+to code 31, the end of the range, and still counted 63583 e- (+1.7 %). ``noise`` at typ gave a node of
+25.1 fF against 20.6 fF on the schematic. The extracted wiring that follows the node (the
+integrator's node wire 3.1 fF, the input stage's ``int`` 1.1 fF, ``joined`` 2.5 fF and the drains
+2.5 fF each, then the comparator's input 1.3 to 1.8 fF) replaced wire estimates of 1 fF a block. The
+cmim is now 2.3 um square (8.3 fF). Below 2.68 um the kit's PCell draws a TopMetal1 top plate
+narrower than the 1.64 um rule (TM1.a), so the script's TopMetal1 strip covers the whole plate.
+
+One-shot pulse and blanking
+---------------------------
+
+On the extracted one-shot the reset pulse was 10.0 ns at typ (``oneshot_pulse``, 3 to 6 ns) and the
+blanking 215 ns, against 4.35 and 171 ns on the schematic. ``delay`` carries 3.2 fF of wiring and
+``armed`` 4.6 fF, against estimates of 0.5 fF. The pulse is the sink emptying ``delay``, so the sink
+is now 5.5 um in five fingers (550 nA) instead of 2 um (200 nA); six fingers gave 3.51 ns at fast_hot,
+close to 3 ns, and five of 1 um gave 5.80 ns at slow_cold, close to 6 ns. The blanking capacitor is now
+2.8 um square (12.2 fF) instead of 3.4 um, so that its wiring keeps the blanking at the fast_wcs
+crossing, 246.6 ns on the schematic, below 250 ns. The pulse is now 3.95, 5.17 and 3.86 ns and the
+blanking 160, 129 and 198 ns (typ, slow_cold, fast_hot).
+
+Comparator lag
+--------------
+
+The first drawing of the comparator ran every net on tracks across the block, beside ``sleep``,
+``sleep_b`` and the supplies. Extraction gave 9.7 fF on ``sharp``, 7.9 fF on ``stage`` and 7 to 8 fF
+on ``fold``, ``first`` and ``dp``, against estimates of 0.3 to 1 fF, and ``comparator_delay`` gave a
+lag of 15.9 ns at typ against 12 ns. Couplings between nets that swing in opposite directions cost
+most: ``sharp`` to ``stage`` cost about 1.75 ns per fF at typ. The comparator is now drawn with each
+fast net as short local metal between the rows, each inverter's gate as one poly line from its NMOS
+to its PMOS, shared diffusions where devices sit in series or on one node, and the controls contacted
+outside the rows. ``sharp`` carries 0.7 fF, ``stage`` 1.7 fF and ``fold`` 1.3 fF, and the lag is
+9.08, 7.50 and 10.23 ns (typ, slow_cold, fast_hot).
+
+Simulation time on the extracted netlists
+-----------------------------------------
+
+Magic extracts each finger of a device as a device of its own: the comparator's 25 devices became 81,
+mostly the 44 fingers of its tail and starved supply. A 20 us run of the channel deck at typ took
+63.7 s of analysis against 43.8 s with the comparator and one-shot as schematics, with 9 % more
+iterations and 47 % more device-loading time. ``layout/parallel.py`` joins fingers that share
+model, gate, bulk, length and finger width between the same two nets into one device of ng fingers,
+with their areas and perimeters summed in the first finger's orientation, which the kit's subcircuit
+takes as given when ``as`` is set. The same run then took 50.7 s. ``make extracted`` writes Magic's
+netlist and the joined one, and every configuration simulates the joined one through ``extracted``.

@@ -265,7 +265,7 @@ def integrator():
     for net in ["gate_b", "gate", "rst", "hold"]:
         block.link(net, x)
         x += PITCH
-    side = 2.3
+    side = 2.5
     capacitor(block, island - side - 1.12, middle["int"] - side / 2, side, middle["int"], middle["avss"])
     for net in ["int", "vreset", "rst", "hold", "avdd", "avss"]:
         block.pin(net)
