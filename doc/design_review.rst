@@ -121,9 +121,11 @@ Second review
    * - S2
      - Both packet rows can pass on the schematic while the extracted front end misses them.
      - major
-     - ``channel`` and ``lowcurrent`` take the front end's extracted netlist once it is drawn. Until
-       then ``frontend_extracted`` stands in ``signoff/pending``.
-     - ``channel`` and ``lowcurrent`` with the drawn front end (not built yet)
+     - The four front-end blocks are drawn (``layout/frontend.py``), and every bench of
+       ``signoff/tally.toml``, ``channel`` and ``lowcurrent`` among them, simulates their extracted
+       netlists at every corner and seed.
+     - ``channel`` and ``lowcurrent`` on the extracted front end in ``.ci/run``; each block's DRC and
+       LVS in its configuration of kind ``analog``
    * - S3
      - A power-down sum of signed currents cancels a path from VRESET to VREF.
      - major

@@ -19,7 +19,9 @@ TRACK = 0.29
 PITCH = 0.5
 CONTACT = 0.16
 POLY_AROUND_CONTACT = 0.07
-CONTACT_TO_ACTIV = 0.14
+
+MINIMUM = dict(w="0.15u", l="0.13u")
+DOUBLE = dict(w="0.3u", l="0.13u")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -230,14 +232,12 @@ def column_strap(block, rows, index, low=None, high=None):
 
 def integrator():
     block = Block("tally_integrator")
-    minimum = dict(w="0.15u", l="0.13u")
-    double = dict(w="0.3u", l="0.13u")
     # middle channel: the node runs between avss and vreset, away from the drive nets
     middle = {net: 1.2 + k * PITCH for k, net in enumerate(["avss", "int", "vreset", "gate_b", "gate", "mid", "avdd"])}
     upper = max(middle.values()) + 0.9
     # the node's devices sit nearest the capacitor, the reset drive farthest from it
-    xm6, xm7, xm2, xm3 = row(block, "nmos", [minimum, minimum, double, minimum], 6.0, 0.0)
-    xm1, xm8, xm5, xm4 = row(block, "pmos", [minimum, double, double, double], 6.0, upper, gap=0.0)
+    xm6, xm7, xm2, xm3 = row(block, "nmos", [MINIMUM, MINIMUM, DOUBLE, MINIMUM], 6.0, 0.0)
+    xm1, xm8, xm5, xm4 = row(block, "pmos", [MINIMUM, DOUBLE, DOUBLE, DOUBLE], 6.0, upper, gap=0.0)
     ptap = block.device("ptap1", xm3.bbox.right + 0.6, -0.24, w="0.78u", l="0.78u")
     ntap = block.device("ntap1", xm4.bbox.right + 0.3, upper, w="1u", l="1u")
     block.box("nwell", xm1.bbox.left, xm1.bbox.bottom, ntap.bbox.right, xm4.bbox.top)
@@ -291,7 +291,6 @@ def chain(block, kind, sizes, x, y):
 
 def input_stage():
     block = Block("tally_input")
-    minimum = dict(w="0.15u", l="0.13u")
     di = dict(w="0.15u", l="6u")
     cascode = dict(w="0.15u", l="4u")
     middle = {net: 1.2 + k * PITCH for k, net in enumerate(
@@ -301,12 +300,12 @@ def input_stage():
     # drawn mirror-symmetric about the joined diffusion: when one path counts, the other path's
     # drain node and every wire that the node drives see the same capacitance as in calibration
     axis = 12.0
-    xm4, = row(block, "nmos", [minimum], axis - 6.9, upper)
-    xm2, xm3, xm7, xm6 = chain(block, "nmos", [cascode, minimum, minimum, cascode], axis - 5.16, upper)
-    xm8, = row(block, "nmos", [minimum], axis + 6.03, upper)
+    xm4, = row(block, "nmos", [MINIMUM], axis - 6.9, upper)
+    xm2, xm3, xm7, xm6 = chain(block, "nmos", [cascode, MINIMUM, MINIMUM, cascode], axis - 5.16, upper)
+    xm8, = row(block, "nmos", [MINIMUM], axis + 6.03, upper)
     # the two DI devices in one orientation, between dummies of their own length, with the common
     # node device under the joined diffusion
-    xm9, = row(block, "nmos", [minimum], axis - 0.15, 0.0)
+    xm9, = row(block, "nmos", [MINIMUM], axis - 0.15, 0.0)
     di_dummy, xm1 = row(block, "nmos", [di, di], axis - 14.82, 0.0)
     xm5, di_dummy_end = row(block, "nmos", [di, di], axis + 1.32, 0.0)
     taps = [block.device("ptap1", x, y - 0.24, w="0.78u", l="0.78u")
@@ -390,11 +389,9 @@ def inverter(block, lower, upper, y):
 def comparator():
     block = Block("tally_comparator")
     half = dict(w="0.5u", l="0.3u")
-    short = dict(w="0.15u", l="0.13u")
     load = dict(w="0.6u", l="0.45u", ng=2)
     cross = dict(w="0.3u", l="0.45u")
     cut = dict(w="1u", l="0.13u")
-    double = dict(w="0.3u", l="0.13u")
     # the pair sits higher than the other pmos, to leave room for dp and first under it
     pair_y, upper = 2.2, 1.5
     # loads on shared avss diffusions
@@ -418,17 +415,17 @@ def comparator():
     # fold path in one column
     xlf_x = max(xmcut.activ.right + 0.35 + 0.87 + 0.35, xmf.activ.right + 0.6 + 0.81 + 0.3 + 0.66 - 0.15)
     xlf, xmup = chain(block, "pmos", [dict(w="0.6u", l="0.5u"), dict(w="1.8u", l="0.5u", ng=3)], xlf_x, upper)
-    xpfold = block.device("pmos", xlf.activ.left - 0.35 - 0.87, upper, **short)
+    xpfold = block.device("pmos", xlf.activ.left - 0.35 - 0.87, upper, **MINIMUM)
     fold_x = xlf.column(0)[0]
-    xcf2 = block.device("nmos", fold_x - 0.66, 0.0, **double)
+    xcf2 = block.device("nmos", fold_x - 0.66, 0.0, **DOUBLE)
     xcf = block.device("nmos", xcf2.activ.left - 0.3 - 0.81, 0.0, w="0.5u", l="0.13u")
     # gain stage and first inverter
-    xmdown, xzstage = chain(block, "nmos", [dict(w="1.8u", l="0.45u", ng=6), short], xcf2.activ.right + 0.35, 0.0)
+    xmdown, xzstage = chain(block, "nmos", [dict(w="1.8u", l="0.45u", ng=6), MINIMUM], xcf2.activ.right + 0.35, 0.0)
     xadown = block.device("nmos", xzstage.activ.right + 0.35, 0.0, w="0.27u", l="0.45u")
     # inverter pmos on one diffusion
-    xaup, xzsharp, xocut, xoup = chain(block, "pmos", [double, short, double, short],
+    xaup, xzsharp, xocut, xoup = chain(block, "pmos", [DOUBLE, MINIMUM, DOUBLE, MINIMUM],
                                        xadown.gates[0].center().x - 0.405, upper)
-    xodown = block.device("nmos", xoup.activ.left, 0.0, **short)
+    xodown = block.device("nmos", xoup.activ.left, 0.0, **MINIMUM)
     xacut = block.device("nmos", xodown.activ.right + 0.6, 0.0, w="0.6u", l="0.13u")
     ptaps = [block.device("ptap1", xln.activ.left - 1.38, -0.24, w="0.78u", l="0.78u"),
              block.device("ptap1", xacut.activ.right + 0.9, -0.24, w="0.78u", l="0.78u")]
@@ -635,8 +632,6 @@ def comparator():
 
 def oneshot():
     block = Block("tally_oneshot")
-    minimum = dict(w="0.15u", l="0.13u")
-    double = dict(w="0.3u", l="0.13u")
     starved = dict(w="1u", l="2u")
     space, passage, wide = 0.35, 0.7, 1.1
     blanking = 2.8
@@ -652,31 +647,31 @@ def oneshot():
     # the delay node and the blanking capacitor take the left part and the pins of cmp and rst the right end,
     # so that at the level above the sink and the capacitor lie away from the integration node
     xds = block.device("nmos", 0.0, 0.0, w="5.5u", l="2u", ng=5)
-    xdz = right_of("nmos", xds, space, minimum)
-    xin = right_of("nmos", xdz, passage, minimum)
-    xbn = right_of("nmos", xin, space, double)
-    xbz = right_of("nmos", xbn, space, minimum)
+    xdz = right_of("nmos", xds, space, MINIMUM)
+    xin = right_of("nmos", xdz, passage, MINIMUM)
+    xbn = right_of("nmos", xin, space, DOUBLE)
+    xbz = right_of("nmos", xbn, space, MINIMUM)
     ptap = block.device("ptap1", xbz.activ.right + passage, -0.24, w="0.78u", l="0.78u")
     xs1s = right_of("nmos", ptap, space, starved)
     # the armed strap passes the sense columns wider apart
-    xs1n = right_of("nmos", xs1s, wide, minimum)
-    xs2n = right_of("nmos", xs1n, passage, minimum)
-    xtn2 = right_of("nmos", xs2n, passage, minimum)
-    xtn1 = right_of("nmos", xtn2, passage, minimum)
-    xrn2 = right_of("nmos", xtn1, passage, minimum)
-    xrn1 = right_of("nmos", xrn2, space, minimum)
+    xs1n = right_of("nmos", xs1s, wide, MINIMUM)
+    xs2n = right_of("nmos", xs1n, passage, MINIMUM)
+    xtn2 = right_of("nmos", xs2n, passage, MINIMUM)
+    xtn1 = right_of("nmos", xtn2, passage, MINIMUM)
+    xrn2 = right_of("nmos", xtn1, passage, MINIMUM)
+    xrn1 = right_of("nmos", xrn2, space, MINIMUM)
     # each pmos on a strap sits over its nmos
-    xdp = block.device("pmos", xdz.activ.left, upper, **minimum)
+    xdp = block.device("pmos", xdz.activ.left, upper, **MINIMUM)
     ntap = block.device("ntap1", xdp.bbox.left - 0.3 - 1.0, upper, w="1u", l="1u")
-    xip = block.device("pmos", xin.activ.left, upper, **minimum)
-    xbcut = block.device("pmos", xbz.activ.left, upper, **minimum)
+    xip = block.device("pmos", xin.activ.left, upper, **MINIMUM)
+    xbcut = block.device("pmos", xbz.activ.left, upper, **MINIMUM)
     xbs = block.device("pmos", xs1s.activ.left, upper, **starved)
-    xs1p = block.device("pmos", xs1n.activ.left, upper, **minimum)
-    xs2p = block.device("pmos", xs2n.activ.left, upper, **minimum)
-    xtp2 = block.device("pmos", xtn2.activ.left, upper, **minimum)
-    xtp1 = block.device("pmos", xtn1.activ.left, upper, **minimum)
-    xrp1 = block.device("pmos", xrn2.activ.left, upper, **double)
-    xrp2 = block.device("pmos", xrn1.activ.left, upper, **double)
+    xs1p = block.device("pmos", xs1n.activ.left, upper, **MINIMUM)
+    xs2p = block.device("pmos", xs2n.activ.left, upper, **MINIMUM)
+    xtp2 = block.device("pmos", xtn2.activ.left, upper, **MINIMUM)
+    xtp1 = block.device("pmos", xtn1.activ.left, upper, **MINIMUM)
+    xrp1 = block.device("pmos", xrn2.activ.left, upper, **DOUBLE)
+    xrp2 = block.device("pmos", xrn1.activ.left, upper, **DOUBLE)
     # straps between the rows, in the gap beside their devices
     def between(left, right):
         return (left.activ.right + right.activ.left) / 2
