@@ -9,7 +9,8 @@ idet detector 0 10n
 ven en_source 0 pwl(0 0 1u 0 1.0002u {vdd})
 vpd pd_source 0 pwl(0 0 64u 0 64.0002u {vdd} 67u {vdd} 67.0002u 0)
 vstop stop_source 0 0
-.options method=gear reltol=1e-5
+* at fast_hot the sleep edge of the wake stops a run with reltol 1e-5 ('timestep too small'), as in pdcurrent
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

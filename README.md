@@ -92,6 +92,57 @@ voltage and 4.1 to 4.4 mV/V of pin slope at the three corners, so the row `di_he
 Everything that is not met or not built stands in `signoff/pending` with its reason, and
 `doc/failures.rst` records each design failure met so far with its cause and fix.
 
+## Layout
+
+`layout/frontend.py` draws the four leaf blocks of the front end with klayout.db and the kit's
+SG13_dev PCells, one cell each, into `build/gds/` (`make layout`). Each block is a row of NMOS with
+its gates contacted below and a row of PMOS or flipped NMOS above it, with one channel of metal3
+tracks between them and gate channels outside; NMOS stubs reach the channel on metal2 and the upper
+row's on metal4, so they never meet. Every wire is placed explicitly in the block's function; the
+script holds no router. The trim DAC and the bias stay schematics.
+
+![the four drawn blocks](doc/frontend_layout.png)
+
+The picture shows, left to right, the input stage, the integrator, the comparator and the one-shot.
+`layout/picture.py` generates it from `build/gds/` (`make picture`).
+
+| block | area | wiring | layout |
+|---|---|---|---|
+| input stage | 428.1 um2 | 17.5 fF | DI pair of 6 um in one orientation between dummies of their own length, node device between them; the cascodes face each other across the select switches on shared diffusions, so the block is mirror-symmetric about the joined diffusion |
+| integrator | 154.7 um2 | 26.4 fF | cmim of 2.5 um with its top plate on the node and its bottom plate on `avss` under it; the node leaves on TopMetal1 to a via stack beside the plate; the reset switch's devices nearest the capacitor, the reset drive farthest |
+| comparator | 435.3 um2 | 55.7 fF | input pair as halves of 0.5 um in a line A B B A with end dummies, in an n-well of its own on `tail`; each fast net as short local metal, the controls contacted outside the rows; the tail and starved-supply fingers in a stack |
+| one-shot | 209.1 um2 | 46.1 fF | the delay sink and the blanking capacitor at one end, the pins of `cmp` and `rst` at the other, so that the level above keeps them away from the node |
+
+Area is the cell's box and wiring the sum of the extracted coupling capacitances, from signoff's
+`area_um2` and `wiring_fF` in the `.ci/run` of the results. Extraction gives the nets that matter:
+
+| net | wiring | net | wiring |
+|---|---|---|---|
+| node, integrator | 3.09 fF | comparator `inp` | 1.34 fF |
+| node, input stage | 1.06 fF | comparator `sharp`, `stage`, `fold` | 0.68, 1.65, 1.32 fF |
+| `joined` | 2.63 fF | comparator `dp`, `first` | 2.46, 3.75 fF |
+| `det_c`, `ref_c` | 2.52, 2.52 fF | one-shot `delay`, `armed` | 4.37, 4.51 fF |
+
+Each drawn block has a configuration of kind `analog` in `signoff/` with one row on that block and
+its neighbours in that row's bench listed as drawn cells, which brings the kit's DRC, LVS and Magic's
+extraction:
+
+| configuration | row | bench | DRC, LVS |
+|---|---|---|---|
+| `tally_input` | `detector_pin_step` | `input_pin_step` | clean, match |
+| `tally_integrator` | `node_leakage` | `input_leakage` | clean, match |
+| `tally_comparator` | `comparator_lag` | `comparator_delay` | clean, match |
+| `tally_oneshot` | `oneshot_width` | `oneshot_pulse` | clean, match |
+
+Magic extracts each finger of a device as a device of its own. `make extracted` writes Magic's
+netlist of each block and `layout/parallel.py` joins the fingers of each device into one device of ng
+fingers with their areas summed, which the configurations simulate through their `extracted` key;
+this cut a 20 us channel run at typ from 63.7 to 50.7 s. The wires between the blocks are not drawn,
+so `tally_frontend` keeps estimates for the node (1 fF), `cmp` (0.5 fF) and `tick` (1 fF).
+
+The planted layout fault `tests/faults/joined_via_missing.patch` leaves out the via stack from the
+joined track to the node device; LVS of `tally_input` fails on the patched copy.
+
 ## Crossings
 
 The ranges of the specification also allow corners that CI does not run. `crossings/crossings.toml`
