@@ -85,7 +85,8 @@ First review
        against 1 %.
      - major
      - ``run`` rises two cycles before the release, the pulse stays at or under 6 ns, and the dumps
-       go to VRESET.
+       go to VRESET. On the extracted front end the row is missed again (1.67 % at fast_hot) and
+       stands in ``signoff/pending``.
      - ``wake`` at every corner
    * - 12
      - Static gates on AVDD were missing from the power-down budget.

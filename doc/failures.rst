@@ -514,9 +514,12 @@ With the input stage and the integrator extracted and the 14.4 fF cmim, ``channe
 to code 31, the end of the range, and still counted 63583 e- (+1.7 %). ``noise`` at typ gave a node of
 25.1 fF against 20.6 fF on the schematic. The extracted wiring that follows the node (the
 integrator's node wire 3.1 fF, the input stage's ``int`` 1.1 fF, ``joined`` 2.5 fF and the drains
-2.5 fF each, then the comparator's input 1.3 to 1.8 fF) replaced wire estimates of 1 fF a block. The
-cmim is now 2.3 um square (8.3 fF). Below 2.68 um the kit's PCell draws a TopMetal1 top plate
-narrower than the 1.64 um rule (TM1.a), so the script's TopMetal1 strip covers the whole plate.
+2.5 fF each, then the comparator's input 1.3 to 1.8 fF) replaced wire estimates of 1 fF a block. With
+the cmim at 2.3 um (8.3 fF) the node was 18.7 fF in ``noise`` and ``channel`` at typ searched to code
+11, the comparator's lag having dropped with its redrawing; at 2.5 um (9.8 fF) the nominal runs
+search to codes 19, 17 and 18 (typ, slow_cold, fast_hot). Below 2.68 um the kit's PCell draws a
+TopMetal1 top plate narrower than the 1.64 um rule (TM1.a), so the script's TopMetal1 strip covers
+the whole plate.
 
 One-shot pulse and blanking
 ---------------------------
@@ -527,8 +530,10 @@ blanking 215 ns, against 4.35 and 171 ns on the schematic. ``delay`` carries 3.2
 is now 5.5 um in five fingers (550 nA) instead of 2 um (200 nA); six fingers gave 3.51 ns at fast_hot,
 close to 3 ns, and five of 1 um gave 5.80 ns at slow_cold, close to 6 ns. The blanking capacitor is now
 2.8 um square (12.2 fF) instead of 3.4 um, so that its wiring keeps the blanking at the fast_wcs
-crossing, 246.6 ns on the schematic, below 250 ns. The pulse is now 3.95, 5.17 and 3.86 ns and the
-blanking 160, 129 and 198 ns (typ, slow_cold, fast_hot).
+crossing, 246.6 ns on the schematic, below 250 ns. In the ``.ci/run`` whose figures the README gives,
+the pulse is 4.21, 5.40 and 4.10 ns and the blanking 160, 129 and 198 ns (typ, slow_cold, fast_hot),
+6 % shorter at typ than on the schematic, so the tick rate at 1 and 10 uA (``overload``), which the
+blanking sets, rose from 5.05 to 5.38 MHz at typ.
 
 Comparator lag
 --------------
@@ -543,6 +548,15 @@ to its PMOS, shared diffusions where devices sit in series or on one node, and t
 outside the rows. ``sharp`` carries 0.7 fF, ``stage`` 1.7 fF and ``fold`` 1.3 fF, and the lag is
 9.08, 7.50 and 10.23 ns (typ, slow_cold, fast_hot).
 
+Packet match on the extracted front end
+---------------------------------------
+
+``packet_match`` rose from 1.13, 1.10 and 1.55 % on the schematic to 1.45, 1.31 and 1.74 % (typ,
+slow_cold, fast_hot), still within 3 %. The packet at 0.5 nA is the smaller one in both. The part of
+each packet that the joined wire and the drains carry grew with their extracted wiring, and the
+dead time's share of a period is twenty times smaller at 0.5 nA; which of the two moved the match was
+not separated by a run.
+
 Simulation time on the extracted netlists
 -----------------------------------------
 
@@ -554,3 +568,44 @@ model, gate, bulk, length and finger width between the same two nets into one de
 with their areas and perimeters summed in the first finger's orientation, which the kit's subcircuit
 takes as given when ``as`` is set. The same run then took 50.7 s. ``make extracted`` writes Magic's
 netlist and the joined one, and every configuration simulates the joined one through ``extracted``.
+
+Operating point with mismatch
+-----------------------------
+
+``channel`` at slow_cold, sample 1, stopped before its first time point: gmin stepping, source
+stepping and the transient stand-in all failed ('Transient op failed, timestep too small'). With
+``optran 0 0 0`` (no stepping, straight to the transient stand-in) it passed, but 11 of the other 53
+transient runs of that ``.ci/run`` then failed; ``optran 1 0 0`` failed 8 of 11 of those. ``optran 0
+1 1 100n 400u 0``, which tries the plain iteration before one gmin and one source step, passed the
+operating point of all 54 runs, each stopped after 20 ns, and is now the set-up of every
+configuration.
+
+Sleep edge of the wake at fast_hot
+----------------------------------
+
+On the extracted front end ``wake`` at fast_hot stopped with 'timestep too small' at 67.15 us, the
+falling ``sleep`` edge of the wake, 'trouble with node avdd'. It stopped there with reltol 1e-5 and a
+maximum step of 5 or 2 ns, with rshunt 1e12, maxord 2, chgtol 1e-16, and with breakpoints every 0.5
+ns from 67.12 us. It finished with reltol 1e-4, with a 1 ns maximum step (2.5 times the time
+points), and with breakpoints every 0.2 ns from 67.10 to 67.20 us; all three gave a first packet
+error of 1.667 to 1.671 %. ``wake`` now runs with reltol 1e-4, as ``pdcurrent`` does for the same
+edge.
+
+First packet after wake on the extracted front end
+--------------------------------------------------
+
+In the ``.ci/run`` whose figures the README gives, the first packet after wake is 0.92 % and 0.39 %
+longer than the steady packet at typ and slow_cold and 1.67 % shorter at fast_hot, against 1 %. The schematic without wire loads (``signoff sim
+--schematic``) gives 0.94 and 0.46 %. A steady period holds the dead time of the reset pulse and the
+comparator, which the first packet after the release lacks, and a steady packet starts with the
+joined wire and the drain behind it still short of the level where the node device pins them, which
+the long hold before the first packet has left at that level. Removing the extracted couplings of
+one block at a time from the fast_hot run gave 0.02 % without the input stage's, 1.93 % without the
+integrator's or the comparator's, and 0.76 % without the one-shot's; removing only the six couplings
+of ``det_x`` and ``ref_x`` to ``det_c``, ``ref_c``, ``joined`` and ``int`` gave 0.10 %.
+
+Attempt 1 drew the DI pair mirror-symmetric too, each DI drain under its cascode's source and the
+two DI drain wires at one track height. It cut ``det_x`` to ``joined`` from 0.20 to 0.04 fF but left
+``det_x`` to ``det_c`` at 0.27 fF, and gave 1.63, 0.85 and 1.12 % (typ, slow_cold, fast_hot); it was
+not kept. ``wake_first_packet`` stands in ``signoff/pending`` with the best figure, 1.67 % at
+fast_hot.

@@ -296,9 +296,9 @@ def input_stage():
     middle = {net: 1.2 + k * PITCH for k, net in enumerate(
         ["det", "iref", "det_x", "ref_x", "int", "avss", "joined", "paths", "space", "vreset"])}
     upper = max(middle.values()) + 0.9
-    # the calibration carries the reference path's packet over to the detector path, so the block is
-    # drawn mirror-symmetric about the joined diffusion: when one path counts, the other path's
-    # drain node and every wire that the node drives see the same capacitance as in calibration
+    # the calibration carries the reference path's packet over to the detector path, so the cascode row
+    # and the drain wires are drawn mirror-symmetric about the joined diffusion: when one path counts,
+    # the other path's drain and every wire that the node drives see the same capacitance as in calibration
     axis = 12.0
     xm4, = row(block, "nmos", [MINIMUM], axis - 6.9, upper)
     xm2, xm3, xm7, xm6 = chain(block, "nmos", [cascode, MINIMUM, MINIMUM, cascode], axis - 5.16, upper)
