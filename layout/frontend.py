@@ -83,20 +83,7 @@ class Block:
 
     def gate(self, device, below=True):
         # poly bar beyond the fingers, contacted at its middle; its M1 pad clears the S/D columns by 0.18
-        side = -1 if below else 1
-        edge = device.activ.bottom if below else device.activ.top
-        near = edge + side * 0.2
-        bar = CONTACT + 2 * POLY_AROUND_CONTACT
-        far = near + side * bar
-        left = device.gates[0].left
-        right = device.gates[-1].right
-        for finger in device.gates:
-            self.box("gatpoly", finger.left, finger.center().y, finger.right, near)
-        middle = (left + right) / 2
-        self.box("gatpoly", min(left, middle - bar / 2), near, max(right, middle + bar / 2), far)
-        y = near + side * bar / 2
-        self.square("cont", middle, y, CONTACT)
-        return middle, y, side
+        return self.beside((device.gates[0].left + device.gates[-1].right) / 2, [device], below)
 
     def stub(self, point, track_y, metal="metal2"):
         x, y = point[:2]
@@ -176,13 +163,8 @@ class Block:
 def row(block, kind, sizes, x, y, gap=0.6):
     devices = []
     for size in sizes:
-        device = block.device(kind, x, y, **size)
-        shift = device.activ.left - x
-        if shift:
-            device.instance.delete()
-            device = block.device(kind, x - shift, y, **size)
-        devices.append(device)
-        x = device.bbox.right + gap
+        devices.append(block.device(kind, x, y, **size))
+        x = devices[-1].bbox.right + gap
     return devices
 
 

@@ -30,14 +30,28 @@ def parse(line):
     return dict(name=name, drain=drain, gate=gate, source=source, bulk=bulk, model=model, params=params)
 
 
-def merge(text):
-    """Joins the fingers that Magic extracts one by one into one device of ng fingers.
+def join(fingers):
+    # areas and perimeters add up in the first finger's orientation, which the kit's subcircuit
+    # takes as given when as is set
+    first = fingers[0]
+    totals = dict.fromkeys(SUMMED, 0.0)
+    for finger in fingers:
+        params = dict(finger["params"])
+        if finger["drain"] != first["drain"]:
+            params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
+            params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
+        for key in SUMMED:
+            totals[key] += number(params.get(key, "0"))
+    rest = " ".join(f"{k}={v}" for k, v in first["params"].items() if k not in SUMMED + ("l",))
+    return (f"{first['name']} {first['drain']} {first['gate']} {first['source']} {first['bulk']} {first['model']}"
+            f" ad={totals['ad']:.6g} pd={totals['pd']:.6g} as={totals['as']:.6g} ps={totals['ps']:.6g}"
+            f" w={totals['w']:.6g} l={first['params']['l']} ng={len(fingers)}" + (f" {rest}" if rest else ""))
 
-    Fingers are joined when they share model, gate, bulk, length and finger width and connect
-    the same two nets, in either order; areas and perimeters add up with the first finger's
-    orientation, which is what the kit's subcircuit takes when as is given.
-    """
-    out, groups, order = [], {}, []
+
+def merge(text):
+    # fingers that Magic extracts one by one join when they share model, gate, bulk, length and
+    # finger width between the same two nets, in either order
+    out, groups = [], {}
     for line in text.splitlines():
         fields = line.split()
         if not line.startswith("X") or len(fields) < 6 or fields[5] not in TRANSISTORS:
@@ -51,30 +65,9 @@ def merge(text):
                frozenset((device["drain"], device["source"])))
         if key not in groups:
             groups[key] = []
-            order.append(key)
-            out.append(key)
+            out.append(groups[key])
         groups[key].append(device)
-    lines = []
-    for entry in out:
-        if not isinstance(entry, tuple):
-            lines.append(entry)
-            continue
-        fingers = groups[entry]
-        first = fingers[0]
-        totals = dict.fromkeys(SUMMED, 0.0)
-        for finger in fingers:
-            params = dict(finger["params"])
-            if finger["drain"] != first["drain"]:
-                params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
-                params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
-            for key in SUMMED:
-                totals[key] += number(params.get(key, "0"))
-        rest = " ".join(f"{k}={v}" for k, v in first["params"].items() if k not in SUMMED + ("l",))
-        lines.append(
-            f"{first['name']} {first['drain']} {first['gate']} {first['source']} {first['bulk']} {first['model']}"
-            f" ad={totals['ad']:.6g} pd={totals['pd']:.6g} as={totals['as']:.6g} ps={totals['ps']:.6g}"
-            f" w={totals['w']:.6g} l={first['params']['l']} ng={len(fingers)}" + (f" {rest}" if rest else ""))
-    return "\n".join(lines) + "\n"
+    return "\n".join(entry if isinstance(entry, str) else join(entry) for entry in out) + "\n"
 
 
 def main(source, target):
