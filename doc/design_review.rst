@@ -190,14 +190,17 @@ the first build's runs.
      - The node capacitance was measured by parts at each corner (cmim 9.5 to 11.6 fF of a 10.6 fF
        cell, comparator 3.2 to 5.0 fF, input stage 1.4 to 3.1 fF, reset switch and wire 1.2 to
        1.4 fF), the comparator's offset over corners cut from -8 to +14 mV to -2.9 to +3.2 mV, and
-       the cmim set to 14.4 fF so that the corners calibrate about mid range.
+       the cmim set to 14.4 fF so that the corners calibrate about mid range. On the extracted
+       front end the node's wiring took the place of part of the cmim, now 9.8 fF, and the seeds
+       span codes 14 to 19.
      - ``channel`` (row ``trim_margin``, codes 4 to 27 at every corner and seed); the crossing runs
    * - R6
      - The first packet after wake was 2.7 to 3.9 % off steady, from a 3 mV kick on ``vb`` and the
        pin's drain sensitivity.
      - major
      - ``vb`` and ``vbc`` have masters of their own fed from IBIAS, and the switched branch has
-       its own master, so nothing on ``vb`` or ``vbc`` is ever switched.
+       its own master, so nothing on ``vb`` or ``vbc`` is ever switched. On the extracted front end
+       the row is missed at fast_hot from another cause (11 above).
      - ``wake`` at every corner; ``bias_levels`` (``vb_kick_mv``, ``vbc_kick_mv``); row
        ``pin_drain_sensitivity``
    * - R7
@@ -206,6 +209,9 @@ the first build's runs.
      - Reproduced in ``loop_packets``. The one-shot has no regenerative latch, and every loop and
        channel deck runs with reltol 1e-5 and trtol 1 (ngspice sets trtol 1 wherever an XSPICE
        device is present, and ``loop_packets`` sets it), which finished every run at the three
-       corners and the loop at all five crossings.
+       corners and the loop at all five crossings. On the extracted front end two more runs
+       stopped: the operating point of ``channel`` at slow_cold, sample 1, which ``optran 0 1 1``
+       now finds, and ``wake`` at fast_hot at the sleep edge of the wake, which finishes with reltol
+       1e-4 as ``pdcurrent`` does (``doc/failures.rst``).
      - ``loop_packets`` (rows ``loop_finishes`` and ``loop_one_pulse``); ``packet_10n`` over 15
-       runs; ``lowcurrent`` at fast_hot and 1.08 V
+       runs; ``lowcurrent`` at fast_hot and 1.08 V; ``wake`` at fast_hot
