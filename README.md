@@ -149,7 +149,8 @@ The picture shows, left to right, the input stage, the integrator, the comparato
 | one-shot | 209.1 um2 | 46.1 fF | the delay sink and the blanking capacitor at one end, the pins of `cmp` and `rst` at the other, so that the level above keeps them away from the node |
 
 Area is the cell's box and wiring the sum of the extracted coupling capacitances, from signoff's
-`area_um2` and `wiring_fF` in the `.ci/run` of the results. Extraction gives the nets that matter:
+`area_um2` and `wiring_fF` in the `.ci/run` of the results. `signoff extract` of the same layout gives
+the nets that matter:
 
 | net | wiring | net | wiring |
 |---|---|---|---|
