@@ -33,15 +33,16 @@ same in calibration and in counting. The reset switch is the only PMOS on the no
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 46a5d97 on a clean clone with an empty HOME, on
+Every figure below comes from one `.ci/run` of commit 8c6b0e9 on a clean clone with an empty HOME, on
 the extracted netlists of the four drawn front-end blocks (see Layout), with the trim DAC and the
 bias as schematics with the kit's junctions, and the controller in the loop through d_cosim. signoff
 labels a row "met on the schematic" whenever a block of its bench is a schematic, which in the
 channel benches is the trim DAC and the bias; the front end in them is extracted. The verdict of
 `signoff/tally.toml` was `SIGNOFF OPEN`, and the four drawn blocks' configurations passed. Only
 `wake_first_packet` at fast_hot and the rows of the model and the controller's flow, which are not
-built yet, fail; they stand in `signoff/pending`. `.ci/run` took 1524 s on the 8 cores of this
-machine.
+built yet, fail; they stand in `signoff/pending`. `.ci/run` took 1305 s on the 8 cores of this
+machine. An earlier `.ci/run` of 46a5d97, whose layout and netlists are the same, gave the same
+figures.
 
 | row | limit | typ | slow_cold | fast_hot | bench | state |
 |---|---|---|---|---|---|---|
@@ -243,19 +244,19 @@ bounds its CPU time. No run took more than 8 minutes.
 
 | bench | what it runs | simulated | runs | time per run |
 |---|---|---|---|---|
-| channel | enable, reference settling, calibration, a 20 us frame at 10 nA | 78 us | 18 | 329 to 453 s |
-| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 229 us | 4 | 381 to 461 s |
-| wake | calibration, steady packets, power-down, wake | 71 us | 3 | 199 to 209 s |
+| channel | enable, reference settling, calibration, a 20 us frame at 10 nA | 78 us | 18 | 308 to 397 s |
+| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 229 us | 4 | 315 to 432 s |
+| wake | calibration, steady packets, power-down, wake | 71 us | 3 | 195 to 210 s |
 | pdcurrent | power-down in the dark | 4 us | 1 | 6 s |
-| noise | node capacitance, comparator trip point, `.noise` | no transient | 3 | 7 to 9 s |
+| noise | node capacitance, comparator trip point, `.noise` | no transient | 3 | 10 to 11 s |
 | logic | controller bench and reset test in Icarus | 12.2 ms | 1 | under 1 s |
-| overload | front end at 1 or 10 uA | 3 us | 6 | 65 to 86 s |
-| loop_packets | comparator, one-shot and integrator, 10 nA packets | 30 us | 3 | 34 to 38 s |
-| trimdac_steps | every code of the ladder, and sleep | 34 us | 3 | 33 to 35 s |
-| comparator_delay | trip points, 0.5 mV/ns ramps from VRESET at three thresholds | 3.3 and 2 x 1.3 us | 3 | 13 to 19 s |
-| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 3 | 15 s |
-| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 3 | 33 to 35 s |
-| input_pin_step | pin steps at the cal and run edges, reference switch-in, reset from 0.27 V | 24 and 44 us | 3 | 4 s |
+| overload | front end at 1 or 10 uA | 3 us | 6 | 48 to 69 s |
+| loop_packets | comparator, one-shot and integrator, 10 nA packets | 30 us | 3 | 35 to 42 s |
+| trimdac_steps | every code of the ladder, and sleep | 34 us | 3 | 29 to 32 s |
+| comparator_delay | trip points, 0.5 mV/ns ramps from VRESET at three thresholds | 3.3 and 2 x 1.3 us | 3 | 11 to 17 s |
+| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 3 | 8 to 12 s |
+| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 3 | 21 to 26 s |
+| input_pin_step | pin steps at the cal and run edges, reference switch-in, reset from 0.27 V | 24 and 44 us | 3 | 3 to 5 s |
 | input_leakage | node leakage, pin slope and headroom, node capacitance | DC and AC | 4 | 1 to 2 s |
 | bias_levels | bias levels and branch currents, sleep current, kicks on vb and vbc | 10 us | 3 | 1 s |
 
