@@ -609,3 +609,54 @@ two DI drain wires at one track height. It cut ``det_x`` to ``joined`` from 0.20
 ``det_x`` to ``det_c`` at 0.27 fF, and gave 1.63, 0.85 and 1.12 % (typ, slow_cold, fast_hot); it was
 not kept. ``wake_first_packet`` stands in ``signoff/pending`` with the best figure, 1.67 % at
 fast_hot.
+
+Reset residual
+--------------
+
+The row ``reset_residual`` replaces the rule that the reset switch's on-resistance times the node
+capacitance stay under 0.5 ns, which no row held. Its bench, ``reset_residual``, runs the drawn front
+end with the bias block as in the channel, counting 10 nA at the threshold of trim code 4, the lowest
+that ``trim_margin`` allows, so that each reset starts from the deepest ramp of a calibrated channel.
+It reads VRESET at the integrator's pin less the node where each of the one-shot's reset pulses in
+4.6 us ends, as ``tick`` falls through half the supply. The row holds at every corner and
+crossing:
+
+============  ==========  ============
+corner        pulse, ns   residual, mV
+============  ==========  ============
+typ           4.87        0.74
+slow_cold     6.37        0.64
+fast_hot      4.40        0.08
+fast_hot_low  4.39        0.65
+slow_hot      6.18        0.95
+fast_cold     4.13        0.42
+fast_wcs      4.40        0.08
+slow_bcs      6.34        0.67
+============  ==========  ============
+
+The 5.5 mV at slow_cold that ``input_pin_step`` gives (``reset_residual_mv``) is read 50 ns after a
+3 ns pulse from a source, on a second integrator with 8 fF in place of the input stage and the
+comparator, once the switch has opened again.
+
+By the end of the pulse the node no longer settles on the switch's own time constant. The input
+stage's node device, with its gate at AVDD, lets ``joined`` and the cascode drain behind it follow the
+node near VRESET only slowly, and at slow_hot they still rise by 7 to 8 mV/ns when the pulse ends. The
+current that charges them and the detector's 10 nA flow through the minimum PMOS half of the reset
+switch, because the NMOS half has only 0.23 V of gate drive at VRESET and 1.08 V. At slow_hot the node
+is 1.00 mV short 5.5 ns after ``tick`` rises and 0.91 mV after 6 ns, so that crossing holds on a pulse
+longer than the one-shot's range (see the next note). Trial copies of the extracted integrator at
+slow_hot gave 0.92 mV 6 ns after ``tick`` rises with the NMOS half at 0.6 um, and 0.83 mV with the
+reset gate's pull-down (``xm2``) at 0.6 um. Neither was kept: the row holds at the three corners, and
+neither moves the floor that the PMOS half sets.
+
+Reset pulse on the bias block
+-----------------------------
+
+In ``reset_residual`` the one-shot takes ``vbn`` from the bias block, and its pulse is 4.87, 6.37 and
+4.40 ns (typ, slow_cold, fast_hot), and 6.18 and 6.34 ns at the crossings slow_hot and slow_bcs,
+against 3 to 6 ns. ``oneshot_pulse`` and ``oneshot_glitch``, whose rows hold the pulse, bias the
+one-shot from a 100 nA reference into a diode of the size of the bias block's ``vbn`` diode, and
+``oneshot_pulse`` gives 4.21, 5.40 and 4.10 ns. At slow_cold the bias block sets ``vbn`` at 0.303 V,
+where such a diode carries 79 nA, against 0.310 V on the reference; ``reset_residual`` with the
+reference in place of the bias block gives 5.44 ns. No row holds the pulse in the channel, and this
+is open. ``reset_residual`` prints the shortest pulse of its run as ``pulse_min_ns``.
