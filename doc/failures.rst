@@ -660,3 +660,22 @@ one-shot from a 100 nA reference into a diode of the size of the bias block's ``
 where such a diode carries 79 nA, against 0.310 V on the reference; ``reset_residual`` with the
 reference in place of the bias block gives 5.44 ns. No row holds the pulse in the channel, and this
 is open. ``reset_residual`` prints the shortest pulse of its run as ``pulse_min_ns``.
+
+Run time of ``lowcurrent``
+--------------------------
+
+On a machine of the project's kind that is slower than the one of the earlier results, ``lowcurrent``
+at typ took 11.6 minutes of one core (``signoff sim``), against 8, and ``channel`` about 9. The run
+has 54837 time points: 24594 in the calibration, 9362 in the 0.5 nA packets, 15421 in the 35 us that
+the detector pin takes to settle after the step to 10 nA, and 4624 in the 10 nA packets that are
+measured. None of these spans can be shortened without a coarser figure: the tick intervals after the
+step fall from 20 % to 0.05 % above the steady period with a time constant of about 4 us, so 25 us
+would leave the 10 nA packet about 0.4 % high, and the packet figure takes at least five steady
+periods at each current. Each time point cost about 13 ms, and most devices of the channel were the
+trim DAC's: a switch tree of 62 transmission gates (124 MOS) and 42 rppd instances, against about 90
+MOS devices everywhere else. With taps at 0.275 to 0.425 V an NMOS switch keeps at least 0.65 V of
+gate drive, so the tree is now NMOS only, and the top segment is one serpentine rppd of ten bends
+instead of eleven bars. The first 60 us of the ``lowcurrent`` deck took 378 s of CPU as it was, 284 s
+with the NMOS tree and 244 s with the one-piece top segment, with the same number of time points. A
+whole ``lowcurrent`` run at typ now takes about 7 minutes and ``channel`` 5.4, and ``trimdac_steps``
+gives steps of 4.90 mV at the three corners and 4.88 to 4.93 mV at the five crossings.
