@@ -191,8 +191,8 @@ the first build's runs.
        cell, comparator 3.2 to 5.0 fF, input stage 1.4 to 3.1 fF, reset switch and wire 1.2 to
        1.4 fF), the comparator's offset over corners cut from -8 to +14 mV to -2.9 to +3.2 mV, and
        the cmim set to 14.4 fF so that the corners calibrate about mid range. On the extracted
-       front end the node's wiring took the place of part of the cmim, now 9.8 fF, and the seeds
-       span codes 14 to 19.
+       front end the node's wiring took the place of part of the cmim, now 11.2 fF, and the nominal
+       runs search to codes 12 to 21.
      - ``channel`` (row ``trim_margin``, codes 4 to 27 at every corner and seed); the crossing runs
    * - R6
      - The first packet after wake was 2.7 to 3.9 % off steady, from a 3 mV kick on ``vb`` and the

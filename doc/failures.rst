@@ -501,11 +501,12 @@ switches, and the node device sat at the far end of the switch row. Extraction g
 between ``joined`` and ``det_c``. While one path counts, its drain follows the node and the other
 path's drain sits at VRESET, so the wire between ``joined`` and the idle drain adds to the packet of
 one path and not of the other: about 2.5 fF, or 10 % of the node, between calibration and counting.
-The block is now drawn mirror-symmetric about the joined diffusion. The cascodes face each other
-across the two select switches, so that ``det_c``, ``joined`` and ``ref_c`` are shared diffusions,
-the node device sits under the joined diffusion, and the two drains' tracks share one height either
-side of the axis, with a free track between them and ``vreset``. Extraction now gives 2.52 fF on
-each drain, 0.64 fF from ``joined`` to each, and equal couplings elsewhere.
+The block was then drawn mirror-symmetric about the joined diffusion. The cascodes faced each other
+across the two select switches, so that ``det_c``, ``joined`` and ``ref_c`` were shared diffusions,
+the node device sat under the joined diffusion, and the two drains' tracks shared one height either
+side of the axis, with a free track between them and ``vreset``. Extraction gave 2.52 fF on each
+drain, 0.64 fF from ``joined`` to each, and equal couplings elsewhere. The drawing that replaced it
+for the first packet after wake keeps the symmetry, and its two drains' couplings are equal.
 
 Node capacitance on the drawn blocks
 ------------------------------------
@@ -519,7 +520,10 @@ the cmim at 2.3 um (8.3 fF) the node was 18.7 fF in ``noise`` and ``channel`` at
 11, the comparator's lag having dropped with its redrawing; at 2.5 um (9.8 fF) the nominal runs
 search to codes 19, 17 and 18 (typ, slow_cold, fast_hot). Below 2.68 um the kit's PCell draws a
 TopMetal1 top plate narrower than the 1.64 um rule (TM1.a), so the script's TopMetal1 strip covers
-the whole plate.
+the whole plate. The input stage drawn for the first packet after wake cut the wiring of each drain
+from 2.52 to 0.16 fF and of ``joined`` from 2.63 to 0.33 fF, and the cmim is now 2.68 um (11.2 fF),
+with which the nominal runs search to codes 17, 21 and 12 and count 62759, 62576 and 62322 e-
+(``channel``, typ, slow_cold, fast_hot).
 
 One-shot pulse and blanking
 ---------------------------
@@ -607,5 +611,35 @@ of ``det_x`` and ``ref_x`` to ``det_c``, ``ref_c``, ``joined`` and ``int`` gave 
 Attempt 1 drew the DI pair mirror-symmetric too, each DI drain under its cascode's source and the
 two DI drain wires at one track height. It cut ``det_x`` to ``joined`` from 0.20 to 0.04 fF but left
 ``det_x`` to ``det_c`` at 0.27 fF, and gave 1.63, 0.85 and 1.12 % (typ, slow_cold, fast_hot); it was
-not kept. ``wake_first_packet`` stands in ``signoff/pending`` with the best figure, 1.67 % at
-fast_hot.
+not kept.
+
+Attempt 2 drew each DI and its cascode in one chain on the DI drain's diffusion, so that ``det_x`` and
+``ref_x`` have no wire at all. The row holds a dummy, the detector DI and cascode, the two select
+switches, the reference cascode and DI and a dummy, mirror-symmetric about the joined diffusion, with
+the dump switches and the node device in a row above and the drains and ``joined`` on channel tracks.
+Extraction gave 2 aF from ``det_x`` to ``det_c`` and none to ``ref_c``, ``joined`` or ``int``, the
+same from ``ref_x`` to ``ref_c``, 1.92 fF of wiring on each drain and 2.12 fF on ``joined``. ``wake``
+gave 1.79, 0.71 and 0.03 % (typ, slow_cold, fast_hot), the first packet longer at typ and slow_cold,
+and the layout was not kept.
+
+The couplings of the DI drains had hidden part of a larger error of the other sign. After a reset
+pulse ``joined`` and the drain behind it are still a few mV short of the level where the node device
+pins them (6 to 7 mV at typ on attempt 2's netlist without their wiring), and a steady packet draws
+the rest from the node, while the first packet after the hold starts with them at that level and
+lasts longer. The more wiring the two nets carry, the more charge this takes. Through the couplings
+the reset step of ``det_c`` and ``joined`` lifted ``det_x`` (by 93 mV at fast_hot on the first
+drawing's netlist, and it took about 50 ns to return), which held the cascode off and lengthened
+every steady packet, so the first packet came out short against it. With the six couplings taken
+out of the netlist of the first drawing, ``wake`` gave 2.29 % at typ and 1.01 % at slow_cold, against
+the 0.10 % at fast_hot above, and on attempt 2's netlist without the wiring of ``det_c`` and
+``joined`` it gave 0.19 % at typ.
+
+Attempt 3 keeps attempt 2's row and stands the dump switches and the node device upright over the
+diffusions that they drain, on metal1 columns 0.5 um long for the drains and 1.4 um for ``joined``,
+with ``vreset`` on metal3 over the dump switches and the node device's gate contacted on both sides.
+Extraction gives 2.1 aF from ``det_x`` to ``det_c`` and none to ``ref_c``, ``joined`` or ``int``, the
+same from ``ref_x`` to ``ref_c``, 0.16 fF of wiring on each drain and 0.33 fF on ``joined``. ``wake``
+gave 0.28, 0.04 and 0.04 % (typ, slow_cold, fast_hot). The node lost the drains' wiring with it, and
+``channel`` searched to codes 10 and 13 at typ and slow_cold and ``wake`` to code 4 at fast_hot, so
+the cmim is now 2.68 um (11.2 fF) instead of 2.5 um. With that cmim ``wake`` gives 0.27, 0.02 and
+0.03 % (typ, slow_cold, fast_hot), and this layout is kept.

@@ -33,20 +33,22 @@ def layer(name):
 
 
 class Device:
-    def __init__(self, block, kind, x, y, params):
+    def __init__(self, block, kind, x, y, params, upright=False):
+        # an upright device is turned a quarter to the left, which puts its first column at the bottom
         variant = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
         if variant is None:
             raise RuntimeError(f"no PCell {kind} in SG13_dev")
-        self.bbox = variant.dbbox().moved(x, y)
-        self.instance = block.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
+        trans = db.DTrans(db.DTrans.R90 if upright else db.DTrans.R0, db.DVector(x, y))
+        self.bbox = variant.dbbox().transformed(trans)
+        self.instance = block.cell.insert(db.DCellInstArray(variant.cell_index(), trans))
         columns = {(b.left, b.bottom, b.right, b.top) for b in (s.dbbox() for s in variant.shapes(layer("metal1")).each())}
-        self.columns = [db.DBox(*c).moved(x, y) for c in sorted(columns)]
-        self.gates = sorted((s.dbbox().moved(x, y) for s in variant.shapes(layer("gatpoly")).each()),
+        self.columns = [db.DBox(*c).transformed(trans) for c in sorted(columns)]
+        self.gates = sorted((s.dbbox().transformed(trans) for s in variant.shapes(layer("gatpoly")).each()),
                             key=lambda b: b.left)
         activ = db.DBox()
         for s in variant.shapes(layer("activ")).each():
             activ += s.dbbox()
-        self.activ = activ.moved(x, y)
+        self.activ = activ.transformed(trans)
 
     def column(self, index, up=True):
         box = self.columns[index]
@@ -69,8 +71,8 @@ class Block:
     def square(self, name, x, y, size):
         self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def device(self, kind, x, y, **params):
-        return Device(self, kind, x, y, params)
+    def device(self, kind, x, y, upright=False, **params):
+        return Device(self, kind, x, y, params, upright)
 
     def via(self, x, y, low, high, toward=1, long=()):
         # pads named in long reach 0.5 toward the wire that leaves the stack, so that a lone pad has its area
@@ -247,7 +249,7 @@ def integrator():
     for net in ["gate_b", "gate", "rst", "hold"]:
         block.link(net, x)
         x += PITCH
-    side = 2.5
+    side = 2.68
     capacitor(block, island - side - 1.12, middle["int"] - side / 2, side, middle["int"], middle["avss"])
     for net in ["int", "vreset", "rst", "hold", "avdd", "avss"]:
         block.pin(net)
@@ -271,52 +273,71 @@ def chain(block, kind, sizes, x, y):
     return devices
 
 
+def upright_gate(block, device, side):
+    # poly from an upright device's gate out to a contact beside its activ, on the left (-1) or right (+1)
+    pad = CONTACT + 2 * POLY_AROUND_CONTACT
+    gate = device.gates[0]
+    x = device.activ.center().x + side * (device.activ.width() / 2 + 0.38)
+    y = gate.center().y
+    block.box("gatpoly", gate.center().x, gate.bottom, x, gate.top)
+    block.square("gatpoly", x, y, pad)
+    block.square("cont", x, y, CONTACT)
+    landing(block, (x, y))
+    return x, y
+
+
 def input_stage():
     block = Block("tally_input")
     di = dict(w="0.15u", l="6u")
     cascode = dict(w="0.15u", l="4u")
-    middle = {net: 1.2 + k * PITCH for k, net in enumerate(
-        ["det", "iref", "det_x", "ref_x", "int", "avss", "joined", "paths", "space", "vreset"])}
-    upper = max(middle.values()) + 0.9
-    # the calibration carries the reference path's packet over to the detector path, so the cascode row
-    # and the drain wires are drawn mirror-symmetric about the joined diffusion: when one path counts,
-    # the other path's drain and every wire that the node drives see the same capacitance as in calibration
-    axis = 12.0
-    xm4, = row(block, "nmos", [MINIMUM], axis - 6.9, upper)
-    xm2, xm3, xm7, xm6 = chain(block, "nmos", [cascode, MINIMUM, MINIMUM, cascode], axis - 5.16, upper)
-    xm8, = row(block, "nmos", [MINIMUM], axis + 6.03, upper)
-    # the two DI devices in one orientation, between dummies of their own length, with the common
-    # node device under the joined diffusion
-    xm9, = row(block, "nmos", [MINIMUM], axis - 0.15, 0.0)
-    di_dummy, xm1 = row(block, "nmos", [di, di], axis - 14.82, 0.0)
-    xm5, di_dummy_end = row(block, "nmos", [di, di], axis + 1.32, 0.0)
-    taps = [block.device("ptap1", x, y - 0.24, w="0.78u", l="0.78u")
-            for x in (di_dummy.bbox.left - 1.4, di_dummy_end.bbox.right + 0.6) for y in (0.0, upper)]
-    dummies = [di_dummy, di_dummy_end]
-    block.track("det", middle["det"], [xm1.column(0)])
-    block.track("iref", middle["iref"], [xm5.column(0)])
-    block.track("det_x", middle["det_x"], [xm1.column(1)], [xm2.column(0, up=False)])
-    block.track("ref_x", middle["ref_x"], [xm5.column(1)], [xm6.column(1, up=False)])
-    block.track("int", middle["int"], [xm9.column(1)])
-    block.track("avss", middle["avss"], [t.tap() for t in taps[::2]] + [d.column(i) for d in dummies for i in (0, 1)],
-                [t.tap() for t in taps[1::2]])
-    block.track("joined", middle["joined"], [xm9.column(0)], [xm3.column(1, up=False)])
-    # the two drain nodes share one track height, mirror images either side of the axis
-    block.track("det_c", middle["paths"], [], [xm4.column(1, up=False), xm3.column(0, up=False)])
-    block.track("ref_c", middle["paths"], [], [xm7.column(1, up=False), xm8.column(0, up=False)])
-    block.track("vreset", middle["vreset"], [], [xm4.column(0, up=False), xm8.column(1, up=False)])
-    # gate channels
-    bottom = {net: -1.2 - k * PITCH for k, net in enumerate(["vb", "avdd", "avss"])}
+    # each DI shares its drain diffusion with its cascode's source, so the DI drain has no wire at all. The
+    # chain is mirror-symmetric about the joined diffusion, so that when one path counts, the other path's
+    # drain and every wire that the node drives see the same capacitance as in calibration.
+    dummy_left, = row(block, "nmos", [di], 0.0, 0.0)
+    xm1, xm2, xm3, xm7, xm6, xm5 = chain(block, "nmos", [di, cascode, MINIMUM, MINIMUM, cascode, di],
+                                         dummy_left.bbox.right + 0.6, 0.0)
+    dummy_right, = row(block, "nmos", [di], xm5.bbox.right + 0.6, 0.0)
+    dummies = [dummy_left, dummy_right]
+    for column in (xm1.columns[1], xm5.columns[0]):
+        spread(block, column.center().x, column.center().y)
+    # the dump switches and the node device stand upright over the diffusions that they drain, each on a
+    # short metal1 column. What joined and the drain behind it still lack after a reset pulse is drawn from
+    # the node in the next packet, but not in the first packet after a hold, so their wiring is kept small.
+    # The node device sits high enough for its gate contacts to clear the dump switches' vreset vias.
+    half = xm3.activ.height() / 2
+    low = xm3.activ.top + 0.25
+    xm4, xm8 = (block.device("nmos", column.center().x + half, low, upright=True, **MINIMUM)
+                for column in (xm3.columns[0], xm7.columns[1]))
+    xm9 = block.device("nmos", xm3.columns[1].center().x + half, low + 0.855, upright=True, **MINIMUM)
+    for diffusion, device in ((xm3.columns[0], xm4), (xm3.columns[1], xm9), (xm7.columns[1], xm8)):
+        x = diffusion.center().x
+        block.box("metal1", x - CONTACT / 2, diffusion.top - 0.1, x + CONTACT / 2, device.columns[0].bottom + 0.1)
+    taps = [block.device("ptap1", x, -0.24, w="0.78u", l="0.78u")
+            for x in (dummy_left.bbox.left - 1.4, dummy_right.bbox.right + 0.6)]
+    # vreset over the dump switches, on metal3 across the joined column
+    tops = [device.columns[1].center() for device in (xm4, xm8)]
+    for point in tops:
+        block.via(point.x, point.y, "metal1", "metal3", toward=-1, long=["metal2"])
+        spread(block, point.x, point.y)
+    block.box("metal3", tops[0].x - 0.6, tops[0].y - TRACK / 2, tops[1].x + 0.6, tops[1].y + TRACK / 2)
+    block.tracks["vreset"] = [(tops[0].y, tops[0].x - 0.6, tops[1].x + 0.6)]
+    # channel above; the node device's gate is contacted on both sides, so that both drains see one wiring
+    heights = {net: xm9.activ.top + 0.6 + k * PITCH for k, net in enumerate(["int", "avdd", "controls"])}
+    node = xm9.columns[1].center()
+    block.track("int", heights["int"], [(node.x, node.y)])
+    block.track("avdd", heights["avdd"], [upright_gate(block, xm9, side) for side in (-1, 1)])
+    block.track("run_b", heights["controls"], [upright_gate(block, xm4, -1)])
+    block.track("cal_b", heights["controls"], [upright_gate(block, xm8, 1)])
+    block.track("det", heights["int"], [xm1.column(0)])
+    block.track("iref", heights["int"], [xm5.column(1)])
+    # gate channel below, with avss
+    bottom = {net: -1.2 - k * PITCH for k, net in enumerate(["vbc", "vb", "run", "cal", "avss"])}
+    block.track("vbc", bottom["vbc"], [block.gate(xm2), block.gate(xm6)])
     block.track("vb", bottom["vb"], [block.gate(xm1), block.gate(xm5)])
-    block.track("avdd", bottom["avdd"], [block.gate(xm9)])
-    block.track("avss", bottom["avss"], [block.gate(d) for d in dummies])
-    top = {net: xm8.activ.top + 1.2 + k * PITCH for k, net in enumerate(["vbc", "run_b", "run", "cal", "cal_b"])}
-    block.track("vbc", top["vbc"], [block.gate(xm2, below=False), block.gate(xm6, below=False)])
-    block.track("run_b", top["run_b"], [block.gate(xm4, below=False)])
-    block.track("run", top["run"], [block.gate(xm3, below=False)])
-    block.track("cal", top["cal"], [block.gate(xm7, below=False)])
-    block.track("cal_b", top["cal_b"], [block.gate(xm8, below=False)])
-    block.link("avss", taps[-1].bbox.right + 0.8)
+    block.track("run", bottom["run"], [block.gate(xm3)])
+    block.track("cal", bottom["cal"], [block.gate(xm7)])
+    block.track("avss", bottom["avss"], [block.gate(d) for d in dummies] + [t.tap() for t in taps]
+                + [d.column(i, up=False) for d in dummies for i in (0, 1)])
     for net in ["det", "iref", "int", "vreset", "vb", "vbc", "run", "run_b", "cal", "cal_b", "avdd", "avss"]:
         block.pin(net)
     return block

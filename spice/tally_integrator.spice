@@ -1,6 +1,6 @@
 .subckt tally_integrator int vreset rst hold hold_b avdd avss
 * integration capacitor
-xc1 int avss cap_cmim w=2.5u l=2.5u  $ 9.8 fF: with the extracted wiring of the node's three blocks, the switches and the comparator input the node is about 20 fF, so the corners calibrate about mid range
+xc1 int avss cap_cmim w=2.68u l=2.68u  $ 11.2 fF: with the extracted wiring of the node's three blocks, the switches and the comparator input the node is about 20 fF, so the corners calibrate about mid range
 * reset switch
 xm1 int gate vreset avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum width: its off leakage from vreset sets the node leakage at fast_hot
 xm6 int gate_b vreset avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum nmos half: lifts the node from 0.27 V while the pmos is still slow, and cancels part of its charge injection
