@@ -617,7 +617,7 @@ Attempt 2 drew each DI and its cascode in one chain on the DI drain's diffusion,
 ``ref_x`` have no wire at all. The row holds a dummy, the detector DI and cascode, the two select
 switches, the reference cascode and DI and a dummy, mirror-symmetric about the joined diffusion, with
 the dump switches and the node device in a row above and the drains and ``joined`` on channel tracks.
-Extraction gave 2 aF from ``det_x`` to ``det_c`` and none to ``ref_c``, ``joined`` or ``int``, the
+Extraction gave 2.3 aF from ``det_x`` to ``det_c`` and none to ``ref_c``, ``joined`` or ``int``, the
 same from ``ref_x`` to ``ref_c``, 1.92 fF of wiring on each drain and 2.12 fF on ``joined``. ``wake``
 gave 1.79, 0.71 and 0.03 % (typ, slow_cold, fast_hot), the first packet longer at typ and slow_cold,
 and the layout was not kept.
