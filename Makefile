@@ -10,11 +10,13 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONTROLLER_BENCH := tb/tick_source.sv tb/tally_controller_tb.sv
 RESET_BENCH := tb/tally_reset_tb.sv
+MODEL_DIR := build/model
+MODEL := model/tally_analog.sv
 IVERILOG := iverilog -g2012 -Wall
 VVP := vvp -n
 NGSPICE := ngspice
 
-.PHONY: all setup test signoff cosim logic layout extracted picture clean
+.PHONY: all setup test signoff cosim logic model sweep layout extracted picture clean
 
 all: signoff
 
@@ -42,6 +44,23 @@ $(COSIM_LIB): $(COSIM_WRAPPER) $(RTL)
 	test -f $(COSIM_LIB) || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 	grep -A1 -x 'VL_DATA(,out_count,17,0)' $(COSIM_PORTS) | tail -n 1 | grep -qx 'VL_DATA(,out_lines,18,0)' \
 	  || { echo "unexpected output port order in $(COSIM_PORTS)"; rm -f $(COSIM_LIB); exit 1; }
+
+model: $(MODEL_DIR)/held.vvp $(MODEL_DIR)/channel.vvp
+
+$(MODEL_DIR)/held.vvp: $(MODEL) model/held_bench.sv
+	mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -o $@ $^
+
+$(MODEL_DIR)/channel.vvp: $(RTL) $(MODEL) model/tally_model.sv model/channel_bench.sv
+	mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -o $@ $^
+
+# the 20 ms sweep runs the model bench at each corner through signoff, then the model alone at each
+# current; doc/sweep.csv and doc/sweep.png are committed, and a failed dwell is kept in the table
+JOBS ?= 2
+sweep: setup extracted model
+	python3 -m pip install --quiet --no-cache-dir matplotlib==3.11.2
+	python3 -m model.sweep --jobs $(JOBS); status=$$?; python3 -m model.plot && exit $$status
 
 # IHP's PCells need the kit's KLayout set-up and the technology name that the script sets
 layout:
