@@ -609,3 +609,41 @@ two DI drain wires at one track height. It cut ``det_x`` to ``joined`` from 0.20
 ``det_x`` to ``det_c`` at 0.27 fF, and gave 1.63, 0.85 and 1.12 % (typ, slow_cold, fast_hot); it was
 not kept. ``wake_first_packet`` stands in ``signoff/pending`` with the best figure, 1.67 % at
 fast_hot.
+
+Channel model
+-------------
+
+The notes below come from the model bench (``signoff sim signoff/tally.toml model``) on the extracted
+front end, with the trim DAC and the bias as schematics.
+
+Packet charge from one ramp
+---------------------------
+
+The bench first read the charge of every code from one 10 nA ramp of the front end whose comparator
+threshold sat at 0.25 V, below every tap, at the trip point of each code. At typ the model's period
+was then 0.15 % shorter than the transistor loop's at code 4 (1155.0 against 1156.8 ns) and 0.89 %
+shorter at code 27 (904.6 against 912.8 ns). A probe in the comparator's input showed two parts of
+the charge that belong to the comparator at its own threshold. Between 0.6 V and the trip point of
+code 27 the comparator's input drew 650 e- more with its threshold there than with its threshold at
+0.25 V, because its input pair turns on in the last tens of millivolts before the trip point. After
+a reset from 0.25 V the input stage and the integrator gave up 170 e- more by that trip point than
+after a reset from the trip point itself, because the joined wire and the drain behind the node
+device start each ramp from a level that depends on where the node was reset from. The bench now
+simulates the charge at nine thresholds (codes 0, 4 and so on to 28, and 31), each from a ramp that
+follows the one-shot's pulse from the same trip point, and the model interpolates linearly in the
+trip point between them. The worst of the three codes is then 0.022, 0.009 and 0.056 % (typ,
+slow_cold, fast_hot).
+
+One-shot pulse on the channel's bias
+------------------------------------
+
+The model bench's lag runs and its transistor loop take ``vbn`` and ``vbp`` from ``tally_bias``, as
+the channel does. There the reset pulse is 4.87, 6.34 and 4.40 ns (typ, slow_cold, fast_hot), against
+4.21, 5.40 and 4.10 ns in ``oneshot_pulse``, whose bias comes from ideal 100 nA references. At
+slow_cold it exceeds the 6 ns that the dead-time budget allows the pulse. The same lag deck at
+slow_cold with ideal 100 nA references in place of ``tally_bias`` gives 5.41 ns, so the difference
+lies in the bias: ``bias_levels`` at slow_cold gives 84 nA in a 1/2 um device on ``vbp`` and 97 nA in
+one on ``vbn``, each with its drain at 0.6 V, and the one-shot's sink is a mirror of ``vbn``. The
+blanking there is 153 ns, inside 110 to 250 ns, and the dead time at 10 nA is 16.8 ns. This is open:
+neither the one-shot nor the bias was changed in this work, and no row holds the pulse on the
+channel's own bias.

@@ -168,8 +168,6 @@ def run(root):
             stop = 100e-9 + 2.1 * (node * (VRESET - trips[later[0]]) / RAMP_CURRENT + 30e-9)
     charge_levels = [trips[code] for code in CHARGE_CODES]
     charge_values = [charges[code] for code in CHARGE_CODES]
-    for code in CODES:
-        report(f"transistor_charge_{code}_e", fg.interpolate(charge_levels, charge_values, trips[code]) / fg.ELECTRON)
 
     middle = fg.capacitance(charge_levels, charge_values, trips[16])
     lags = []

@@ -69,6 +69,27 @@ def corner_rows(corner, points, results):
     return rows
 
 
+def read_sweep(path):
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    corners = {}
+    for row in csv.DictReader(lines):
+        if row.get("state") != "ok":
+            continue
+        try:
+            point = tuple(float(row[name]) for name in
+                          ["current_na", "count", "packet_e", "line_deviation_fs_pct", "law_error_pct"])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{path} has a row that is not numbers: {row}")
+        corners.setdefault(row["corner"], []).append(point)
+    if not corners:
+        raise MeasureError(f"{path} holds no dwell")
+    return corners
+
+
 def run_corner(root, corner, points, jobs):
     try:
         parameters = extract(root, corner)

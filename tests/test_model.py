@@ -8,6 +8,7 @@ from measure.waveform import MeasureError
 from model import bench
 from model import figures as fg
 from model import spice
+from model import sweep
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -282,3 +283,41 @@ def test_ramp_corners_bracket_the_trip_point():
         assert corners["bottom"] < 0.35 < corners["knee"]
         assert corners["start"] < corners["first"] < corners["reset"] < corners["bend"] < corners["low"]
         assert corners["low"] - corners["bend"] == pytest.approx((corners["knee"] - corners["bottom"]) / slope)
+
+
+# the sweep's table
+
+def test_sweep_rows_keep_a_failed_dwell():
+    points = [1e-9, 2e-9, 4e-9, 8e-9]
+    charge = 62500 * fg.ELECTRON
+    results = [(16, int(round(current * 20e-3 / charge)), charge, 0.0, 0.0) for current in points]
+    results[2] = "model dwell at 4e-09 A printed no count"
+    rows = sweep.corner_rows("typ", points, results)
+    assert [row["state"] for row in rows] == ["ok", "ok", "failed: model dwell at 4e-09 A printed no count", "ok"]
+    # counts on a line through the origin: no deviation, and the law returns the current
+    for row in (rows[0], rows[1], rows[3]):
+        assert abs(float(row["line_deviation_fs_pct"])) < 0.01
+        # a whole count is 0.05 % at 1 nA
+        assert abs(float(row["law_error_pct"])) < 0.03
+        assert float(row["packet_e"]) == pytest.approx(62500, rel=5e-4)
+
+
+def test_sweep_law_error_has_the_sign_of_the_count():
+    charge = 62500 * fg.ELECTRON
+    points = [1e-9, 2e-9, 4e-9]
+    results = [(16, int(round(current * 20e-3 / charge)), charge, 0.0, 0.0) for current in points]
+    counted = results[0][1]
+    results[0] = (16, counted - 16, charge, 0.0, 0.0)
+    rows = sweep.corner_rows("typ", points, results)
+    assert float(rows[0]["law_error_pct"]) == pytest.approx(100 * ((counted - 16) * charge / 20e-3 - 1e-9) / 1e-9, abs=0.005)
+    assert float(rows[1]["law_error_pct"]) > -0.03
+
+
+def test_read_sweep_skips_failed_rows_and_fails_on_garbled_ones():
+    corners = sweep.read_sweep(case("sweep_rows.csv"))
+    assert sorted(corners) == ["fast_hot", "typ"]
+    assert [point[1] for point in corners["typ"]] == [203.0, 2011.0]
+    with pytest.raises(MeasureError):
+        sweep.read_sweep(case("sweep_garbled.csv"))
+    with pytest.raises(MeasureError):
+        sweep.read_sweep(case("absent.csv"))
