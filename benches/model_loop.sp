@@ -7,7 +7,7 @@ xfrontend det iref vreset vtrim vb vbc vbn vbp run run_b cal cal_b hold hold_b s
 xwire tick 0 cparasitic c=5f
 idet detector 0 10n
 
-* trim code held at the parameter code
+* trim code lines, held at the code that the bench gives
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 vt4 t4_drive 0 {vdd*bit4}

@@ -137,9 +137,13 @@ the CPU time of the simulations. The runs of ``make sweep`` below gave:
 The transistor loop takes about half of the CPU time. With the trim DAC's 169 devices in it a time
 point costs two and a half times as much as with a tap from a source, so the other decks take their
 threshold from a source behind the ladder's output resistance and decoupling. The planted fault
-``tests/faults/cmim_half_area.patch`` draws the integration capacitor at half its area; on the patched
-copy at typ the held codes still agree within 0.031 %, and the model's own calibration ends at code 0
-with a packet of 56705 e-, so ``model_trim`` and ``model_packet_e`` fail.
+``tests/faults/cmim_half_area.patch`` draws the integration capacitor at half its area in the
+schematic and the layout alike. The patched integrator passes DRC and LVS in its own configuration,
+and the held codes still agree within 0.031 % at typ. The model's own calibration ends at code 0 with
+packets of 56705, 54151 and 57647 e- (typ, slow_cold, fast_hot), so ``model_trim`` and
+``model_packet_e`` fail at every corner. ``signoff run --only faults`` read ``model_trim`` 0 at all
+three corners on its patched copy; its run of every row on the clean tree was stopped, because a whole
+``signoff run`` makes it.
 
 Sweep
 -----

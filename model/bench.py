@@ -111,7 +111,8 @@ class Extraction:
 
     def noise(self):
         found = self.runner.run("noise", "benches/noise.sp")
-        return need(found, ["noise_e", "node_ff", "ktc_e", "comparator_e"], "noise")
+        estimate, = need(found, ["noise_e"], "noise")
+        return estimate
 
     def loop(self, code, stop):
         table = fresh(self.runner.table("loop.txt"))
@@ -158,7 +159,7 @@ def run(root):
         report(f"transistor_offset_{code}_mv", (trips[code] - taps[code]) * 1e3)
 
     charges = {}
-    stop = 3.4e-6
+    stop = 4e-6
     for code in CHARGE_CODES:
         charges[code] = extraction.charge(code, taps[code], trips[code], leakage, stop)
         # the next code's run is sized from this one's node
@@ -186,13 +187,13 @@ def run(root):
     report("transistor_pulse_ns", pulse_10n * 1e9)
     report("transistor_blanking_ns", blanking_10n * 1e9)
 
-    noise_e, node_ff, ktc_e, comparator_e = extraction.noise()
+    noise_e = extraction.noise()
     report("transistor_noise_estimate_e", noise_e)
 
     # model parameters
     parameters = os.path.join(folder, PARAMETERS)
     write_parameters(parameters, corner, {
-        "vreset_v": VRESET, "vref_v": vref, "pulse_s": pulse_10n, "blanking_s": blanking_10n,
+        "vref_v": vref, "pulse_s": pulse_10n, "blanking_s": blanking_10n,
         "rshunt_ohm": DETECTOR_SHUNT, "rline_ohm": REFERENCE_LINE, "leakage_a": leakage,
         "noise_c": noise_e * fg.ELECTRON,
     }, {

@@ -11,11 +11,10 @@ module tally_analog (
   output logic       tick
 );
 
-  localparam real ELECTRON = 1.602176634e-19;
   localparam int LEVELS = 64;
 
   // parameters of the corner, read from the file that the model bench writes
-  real vreset, vref;
+  real vref;
   real tap [0:31];
   int taps = 0;
 
@@ -68,7 +67,7 @@ module tally_analog (
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     file = $fopen(path, "r");
     if (file == 0) fail({"cannot open ", path});
-    vreset = -1.0; vref = -1.0; pulse = -1.0; blanking = -1.0;
+    vref = -1.0; pulse = -1.0; blanking = -1.0;
     rshunt = -1.0; rline = -1.0; leakage = 1.0; noise = -1.0;
     while ($fgets(line, file)) begin
       if (line.len() < 2 || line[0] == "#") continue;
@@ -85,8 +84,7 @@ module tally_analog (
         end else fail({"bad line: ", line});
       end else begin
         if ($sscanf(line, "%s %f", name, first) != 2) fail({"bad line: ", line});
-        if (name == "vreset_v") vreset = first;
-        else if (name == "vref_v") vref = first;
+        if (name == "vref_v") vref = first;
         else if (name == "pulse_s") pulse = first;
         else if (name == "blanking_s") blanking = first;
         else if (name == "rshunt_ohm") rshunt = first;
@@ -99,7 +97,7 @@ module tally_analog (
     $fclose(file);
     if (taps != 32) fail("the taps are missing");
     foreach (table_size[name]) if (table_size[name] < 2) fail("a table is missing or short");
-    if (vreset < 0 || vref < 0 || pulse <= 0 || blanking <= 0 || rshunt <= 0 || rline <= 0 || noise < 0
+    if (vref < 0 || pulse <= 0 || blanking <= 0 || rshunt <= 0 || rline <= 0 || noise < 0
         || leakage == 1.0)
       fail("a quantity is missing");
   endtask

@@ -239,7 +239,7 @@ def test_shunt_current_follows_the_pin(model_built, tmp_path):
 def test_parameters_written_by_the_bench_are_read_by_the_model(model_built, tmp_path):
     path = str(tmp_path / "written.txt")
     bench.write_parameters(path, "test", {
-        "vreset_v": 0.85, "vref_v": 0.275, "pulse_s": 5e-9, "blanking_s": 150e-9, "rshunt_ohm": 50e9,
+        "vref_v": 0.275, "pulse_s": 5e-9, "blanking_s": 150e-9, "rshunt_ohm": 50e9,
         "rline_ohm": 100e9, "leakage_a": 0.0, "noise_c": 0.0,
     }, {
         "tap_v": [(code, 0.0001 + 0.0048895 * code) for code in range(32)],
