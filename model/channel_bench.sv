@@ -21,7 +21,7 @@ module channel_bench;
 
   tally_model channel (.clk, .en, .pd, .stop, .detector, .reference, .count, .ready, .trim);
 
-  // first rising edge at 25 ns, as the bench clock has it
+  // first rising edge at 25 ns
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   // the bench switches the reference in while en is high and ready is low
