@@ -131,7 +131,7 @@ the CPU time of the simulations. The runs of ``make sweep`` below gave:
 +--------------------------------------+--------------+--------------+--------------+
 | noise estimate at the corner (e-)    | 72.1         | 63.5         | 77.1         |
 +--------------------------------------+--------------+--------------+--------------+
-| ``bench_cpu_s``                      | 228          | 246          | 218          |
+| ``bench_cpu_s``                      | 252          | 250          | 237          |
 +--------------------------------------+--------------+--------------+--------------+
 
 The transistor loop takes about half of the CPU time. With the trim DAC's 169 devices in it a time
