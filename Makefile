@@ -27,7 +27,7 @@ test: setup cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s logic
 
-signoff: setup cosim extracted
+signoff: setup cosim model extracted
 	signoff run signoff/tally.toml
 
 clean:
