@@ -215,3 +215,88 @@ the first build's runs.
        1e-4 as ``pdcurrent`` does (``doc/failures.rst``).
      - ``loop_packets`` (rows ``loop_finishes`` and ``loop_one_pulse``); ``packet_10n`` over 15
        runs; ``lowcurrent`` at fast_hot and 1.08 V; ``wake`` at fast_hot
+
+Review of the drawn front end
+-----------------------------
+
+The drawn and extracted front end was read with its netlists, its waveforms and a whole CI run, and
+runs were made at currents, biases and lines that no bench used. D1 to D4 come from that reading, and
+a further reading of the model's plan and the work after it added D5 to D9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The first packet after wake was 1.67 % short at fast_hot, because the DI drain ``det_x``
+       coupled 0.20 fF to ``joined`` and each DI drain 0.27 fF to its cascode drain.
+     - major
+     - Each DI sits on its cascode's source diffusion, so the DI drains have no wire, and the dump
+       switches and the node device stand over the diffusions that they drain, which cut the
+       wiring of the drains and ``joined`` to 0.16 and 0.33 fF. The cmim is 2.68 um (11.2 fF).
+     - ``wake`` at every corner on the extracted front end; the couplings of ``det_x`` and
+       ``ref_x`` read from Magic's netlist before each attempt (``doc/failures.rst``)
+   * - D2
+     - The reset rule of an on-resistance times node capacitance under 0.5 ns was held by no row,
+       and measured a residual that the calibration removes.
+     - minor
+     - The node is within 1 mV of VRESET where the one-shot's own pulse ends, at every corner.
+     - ``reset_residual`` on the extracted front end with the bias block (row ``reset_residual``)
+   * - D3
+     - CI took 37 minutes on 8 cores, with the four ``lowcurrent`` runs over 10 minutes each and the
+       last of them started after every channel run.
+     - minor
+     - The benches are listed longest first, which is the order in which signoff starts their
+       runs. The time points of ``lowcurrent`` were counted by phase, and none could go without a
+       coarser figure; the cost of each point was cut instead by an NMOS switch tree and a one-piece
+       top segment in the trim DAC. The model bench simulates the loop without the controller.
+     - CI wall time of a clean clone in README.md; ``doc/failures.rst``, run time of
+       ``lowcurrent``
+   * - D4
+     - A model compared at the one code that the channel finds can be wrong at every other code.
+     - major
+     - The model bench holds the trim at codes 4, 16 and 27 in the model and in the transistor loop
+       alike, and prints the worst of the three.
+     - ``model`` (row ``model_period``) at every corner
+   * - D5
+     - The shunt current at the pin changes sign over 0.1 to 10 nA, so a model that subtracts it
+       reads the chip 4.4 % high at 0.1 nA.
+     - major
+     - The model adds V(det)/Rshunt with the pin's signed level, simulated at 0.1 and 10 nA, and
+       the sweep's count-to-current law carries the same term.
+     - ``model`` (``transistor_pin_0n1_mv``, ``transistor_pin_10n_mv``); ``make sweep``. The law
+       against the transistors at 0.5 and 10 nA belongs to the datasheet, which is not written yet.
+   * - D6
+     - A controller bench around one corner's model loses the packet swept across the trim range,
+       the latency pin and the ticks near the blanking.
+     - major
+     - The controller bench is to drive the model from the bounds of the block rows. Not built yet:
+       the bench still runs around the behavioural tick source, which covers those three cases, and
+       this stands in ``signoff/pending``.
+     - ``logic`` (row ``logic_bench``); ``model_trim`` at every corner
+   * - D7
+     - A slip in a circuit moves the model and the transistor loop alike, so ``period_err_pct``
+       cannot catch it.
+     - major
+     - The model also calibrates on its own reference, and its code and packet are held to the
+       transistors' bounds.
+     - rows ``model_trim`` and ``model_packet_e``; the planted fault
+       ``tests/faults/cmim_half_area.patch``, which they catch
+   * - D8
+     - A reset pulse at the end of the hold moves neither ``joined`` nor the DI drain, and adds the
+       missing pulse to the first packet.
+     - major
+     - The attempts went to the layout's couplings instead (D1).
+     - ``wake`` at every corner
+   * - D9
+     - A per-packet low-current term would charge each packet for a shortfall that the 1 pF pin
+       returns in the next ramp.
+     - minor
+     - The model has no such term, and the pin's level enters only through the shunt.
+     - ``model`` against the transistor loop at 10 nA; the model against ``lowcurrent`` at 0.5 nA
+       belongs to the datasheet, which is not written yet
