@@ -51,6 +51,7 @@ echo "pulses = $&pulses"
 let count = 0
 let missed = 0
 let pulse_min_ns = 1e3
+let pulse_max_ns = -1e3
 let reset_residual_mv = -1e3
 while count < pulses
   let count = count + 1
@@ -67,14 +68,18 @@ while count < pulses
     let missed = missed + 1
   else
     let pulse_min_ns = min(pulse_min_ns, (finish - start) * 1e9)
+    let pulse_max_ns = max(pulse_max_ns, (finish - start) * 1e9)
     let reset_residual_mv = max(reset_residual_mv, 1000 * (vreset_end - node_end))
   end
 end
-echo "pulse_min_ns = $&pulse_min_ns"
 * a run with fewer than three whole pulses or a failed meas gives no figure
 if pulses < 3 or missed > 0
+  echo "pulse_min_ns = failed"
+  echo "pulse_max_ns = failed"
   echo "reset_residual_mv = failed"
 else
+  echo "pulse_min_ns = $&pulse_min_ns"
+  echo "pulse_max_ns = $&pulse_max_ns"
   echo "reset_residual_mv = $&reset_residual_mv"
 end
 .endc
