@@ -658,5 +658,93 @@ against 3 to 6 ns. ``oneshot_pulse`` and ``oneshot_glitch``, whose rows hold the
 one-shot from a 100 nA reference into a diode of the size of the bias block's ``vbn`` diode, and
 ``oneshot_pulse`` gives 4.21, 5.40 and 4.10 ns. At slow_cold the bias block sets ``vbn`` at 0.303 V,
 where such a diode carries 79 nA, against 0.310 V on the reference; ``reset_residual`` with the
-reference in place of the bias block gives 5.44 ns. No row holds the pulse in the channel, and this
-is open. ``reset_residual`` prints the shortest pulse of its run as ``pulse_min_ns``.
+reference in place of the bias block gives 5.44 ns. No row held the pulse in the channel.
+``reset_residual`` now prints the shortest and the longest pulse of its run (``pulse_min_ns``,
+``pulse_max_ns``), the rows ``reset_pulse_short`` and ``reset_pulse_long`` hold them to 3 and 6 ns,
+and a run with a failed ``meas`` gives none of its three figures.
+
+Ammeters in each branch of a copy of the bias block found the causes. The switched branch's master,
+two 0.15/10 um fingers in series, carries 4.0 nA, and the ``vbp`` mirror is ten such fingers side by
+side. That is a ratio of 20, not 25, and with its drain at 0.2 V the mirror gives 80 nA at typ and
+slow_cold. With its drain at ``vbp`` (0.63 to 1.04 V) it carries 6 to 9 % more, and at fast_hot the
+master's drain sits only 2.7 UT up, so the mirror gives 90.7 nA even at 0.2 V. The ``vbn`` copy, two
+PMOS fingers of 2/2 um in series, carried 8 to 14 % less than the 1/2 um ``vbp`` diode of the same
+W/L. The operating points, with IBIAS at 20 nA, are below; fast_wcs and slow_bcs equal fast_hot and
+slow_cold.
+
+============  ========  ===============  ==================  =================
+corner        ``vbp``   ``vbn``, before  ``vbn``, attempt 1  ``vbn``, kept
+============  ========  ===============  ==================  =================
+typ           86.2 nA   79.7 nA          98.7 nA             86.2 nA
+slow_cold     83.6 nA   77.8 nA          96.9 nA             82.0 nA
+fast_hot      98.5 nA   88.9 nA          104.1 nA            99.4 nA
+fast_hot_low  96.5 nA   86.9 nA          103.2 nA            97.2 nA
+slow_hot      84.7 nA   80.9 nA          100.4 nA            84.8 nA
+fast_cold     88.8 nA   76.8 nA          97.4 nA             88.5 nA
+============  ========  ===============  ==================  =================
+
+Attempt 1 mended the bias block. The master became four fingers in series (3.9 UT at fast_hot), the
+mirror 25 stacks of four of the same fingers, and the copy was drawn in 1 um fingers. ``vbp`` then
+carried 97.8 to 103.1 nA over the eight corners. ``reset_residual`` gave pulses of 4.21, 5.49 and
+3.92 ns (typ, slow_cold, fast_hot), and 3.53 to 5.46 ns at the crossings, with residuals of 0.91,
+0.78 and 0.11 mV but 1.25 mV at slow_hot, where the pulse was 5.33 ns. ``wake`` gave 1.35, 0.68 and
+1.46 %. The 25 stacks have ten times the old mirror's gate area on ``branch``, and fingers 40 um long
+in place of 10 um, so ``branch`` fell 30 mV at power-down and was still 27 mV low 3 us later. At the
+release ``vbp`` still stood 17.9 mV above its steady level, against 10.3 mV with the old mirror, and
+the first packet was 2.1 ns longer.
+With 20 and 21 stacks (80 and 84 nA) ``wake`` at typ still gave 1.27 and 1.28 %. A cut between the
+second and third finger of each stack, where the charge of the two halves nearly cancels, kept
+``branch`` within 10 mV in power-down. The mirror then lacked the overshoot of the old one at the
+wake, ``vbp`` stood 51.7 mV high at the release, and ``wake`` at typ gave 1.84 %. A 5 um sink on
+this bias gave 5.81 ns and 1.05 mV at slow_hot but 6.11 ns at slow_cold. The attempt was not kept.
+
+Attempt 2 kept the mirror and drew only the copy in 1 um fingers, so that ``vbn`` follows ``vbp``
+within 2 %. The pulse was 4.61, 6.15 and 4.06 ns, out of range at slow_cold, and ``wake`` at typ
+gave 1.01 %. With eleven mirror fingers the pulse was 4.33 and 5.77 ns at typ and slow_cold, and
+``wake`` at typ 1.07 %. The first packet after wake at typ grows by about 0.3 % for each ns that the
+pulse loses (0.87, 0.94 and 1.01 % at 4.99, 4.79 and 4.61 ns), because a shorter pulse leaves the
+joined wire and the cascode drain further below their level (see the note Reset residual). That
+shortens every steady packet but not the first. With the one-shot's pulse 1.33 times longer at
+slow_cold than at typ, no level of the sink current holds both rows.
+
+Attempt 3, which is kept, adds to attempt 2 a sink 3.3 um long (7.5 um in six fingers) in place of
+2 um. A sink longer than the ``vbn`` diode gains current on it at cold, and the pulse at slow_cold
+is now 1.08 times the pulse at typ. Sinks of 2.8 to 4 um gave 1.17 to 1.04 times at slow_cold, and
+1.25 to 1.19 times at slow_hot. The one-shot's drawn block passes DRC and LVS, and the kept design
+gives the figures below (``reset_residual``, on the extracted front end with the bias block).
+
+============  ==========  ============
+corner        pulse, ns   residual, mV
+============  ==========  ============
+typ           4.85        0.76
+slow_cold     5.26        0.89
+fast_hot      4.78        0.08
+fast_hot_low  4.66        0.61
+slow_hot      5.94        1.01
+fast_cold     4.14        0.43
+fast_wcs      4.79        0.08
+slow_bcs      5.24        0.84
+============  ==========  ============
+
+At slow_hot the residual misses 1 mV by 0.01 mV. With a 7.2 um sink the pulse there was 6.13 ns and
+the residual 0.97 mV, and a pulse within 6 ns leaves the node about 1 mV short. The current that the
+joined wire and the cascode drain draw through the reset switch's PMOS half when the pulse ends sets
+this floor (see the note Reset residual), and neither the bias block nor the one-shot can move it.
+The crossing stands in ``signoff/pending``.
+
+The other rows hold with the kept design. The comparator on the bias block was read with a copy of
+``comparator_delay`` that takes ``vbn`` and ``vbp`` from the bias block, outside the rows. At typ
+the channel draws 5.03 uW and ``overload`` gives 5.42 MHz, and at fast_hot ``pdcurrent`` gives
+28.5 nA.
+
+===============================================  ============  ============  ============
+bench and figure                                 typ           slow_cold     fast_hot
+===============================================  ============  ============  ============
+``oneshot_pulse``, pulse and blanking, ns        4.41, 161     4.64, 130     4.81, 199
+``oneshot_glitch``, pulse in the loop, ns        4.41          4.65          4.81
+``comparator_delay``, lag in ns, current in uA   9.08, 3.48    7.50, 3.32    10.23, 3.57
+comparator on the bias block, the same           9.67, 3.02    8.27, 2.82    10.25, 3.54
+``channel``, trim code and packet in e-          19, 62264     16, 62817     18, 62625
+``wake``, first packet against steady, %         0.92          0.64          1.69
+``bias_levels``, current in power-down, nA       20.00         20.00         20.26
+===============================================  ============  ============  ============

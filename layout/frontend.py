@@ -628,7 +628,7 @@ def oneshot():
     upper = max(middle.values()) + 0.65
     # the delay node and the blanking capacitor take the left part and the pins of cmp and rst the right end,
     # so that at the level above the sink and the capacitor lie away from the integration node
-    xds = block.device("nmos", 0.0, 0.0, w="5.5u", l="2u", ng=5)
+    xds = block.device("nmos", 0.0, 0.0, w="7.5u", l="3.3u", ng=6)
     xdz = right_of("nmos", xds, space, MINIMUM)
     xin = right_of("nmos", xdz, passage, MINIMUM)
     xbn = right_of("nmos", xin, space, DOUBLE)

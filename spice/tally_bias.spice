@@ -31,14 +31,14 @@ xc2 vbc avss cap_cmim w=18u l=18u  $ 0.5 pF, vbc reaches the pin only through th
 xm11 branch branch branch_4 avss sg13_lv_nmos w=0.15u l=10u  $ two fingers in series at 4 nA sit above 2 UT at fast_hot
 xm12 branch_4 branch avss avss sg13_lv_nmos w=0.15u l=10u
 * vbp from the branch master
-xm13 mirror branch avss avss sg13_lv_nmos w=1.5u l=10u ng=10  $ ten fingers, twenty times the stack: about 100 nA
+xm13 mirror branch avss avss sg13_lv_nmos w=1.5u l=10u ng=10  $ ten fingers, twenty times the stack: 84 to 98 nA, lifted by the drain at vbp; matched stacks for 100 nA settled vbp too slowly after power-down
 xm14 vbp sleep_b cut avss sg13_lv_nmos w=0.15u l=0.13u  $ minimum switch, two in series: one leaks 0.5 nA at fast_hot in power-down
 xm15 cut sleep_b mirror avss sg13_lv_nmos w=0.15u l=0.13u
 xm16 vbp vbp avdd avdd sg13_lv_pmos w=1u l=2u  $ the vbp diode
 xm17 vbp sleep_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u  $ pulls vbp to avdd in power-down
 * vbn from vbp
-xm18 copy_1 vbp avdd avdd sg13_lv_pmos w=2u l=2u  $ two of twice the width in series match xm16 with less drain sensitivity
-xm19 copy vbp copy_1 avdd sg13_lv_pmos w=2u l=2u
+xm18 copy_1 vbp avdd avdd sg13_lv_pmos w=2u l=2u ng=2  $ two of twice the width in series match xm16 with less drain sensitivity; 1 um fingers as in xm16, since single 2 um fingers carried 8 to 14 % less
+xm19 copy vbp copy_1 avdd sg13_lv_pmos w=2u l=2u ng=2
 xm20 vbn sleep copy avdd sg13_lv_pmos w=0.15u l=0.13u  $ minimum switch, cuts the branch in power-down
 xm21 vbn vbn avss avss sg13_lv_nmos w=1u l=2u  $ the vbn diode
 xm22 vbn sleep avss avss sg13_lv_nmos w=0.15u l=0.13u  $ pulls vbn to avss in power-down

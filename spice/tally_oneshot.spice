@@ -7,7 +7,7 @@ xtn1 fire_b cmp stack avss sg13_lv_nmos w=0.15u l=0.13u
 xtn2 stack ready avss avss sg13_lv_nmos w=0.15u l=0.13u
 * pulse delay: filled at once by the trigger, then emptied by a starved sink
 xdp delay fire_b avdd avdd sg13_lv_pmos w=0.15u l=0.13u  $ fills delay in about 0.1 ns, well before ready ends the trigger
-xds delay vbn avss avss sg13_lv_nmos w=5.5u l=2u ng=5  $ 550 nA in 1.1 um fingers, the pulse moves least over corners; the pulse is this sink emptying delay and its 3 fF of wiring
+xds delay vbn avss avss sg13_lv_nmos w=7.5u l=3.3u ng=6  $ the pulse is this sink emptying delay and its wiring; 3.3 um against the 2 um vbn diode keeps slow_cold at 1.08 times typ, where 2 um gave 1.33
 xdz delay sleep avss avss sg13_lv_nmos w=0.15u l=0.13u  $ holds delay low in sleep, when vbn is gone
 * rst = nor(delay_b, sleep)
 xip delay_b delay avdd avdd sg13_lv_pmos w=0.15u l=0.13u
