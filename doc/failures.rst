@@ -764,7 +764,11 @@ At slow_hot the residual misses 1 mV by 0.01 mV. With a 7.2 um sink the pulse th
 the residual 0.97 mV, and a pulse within 6 ns leaves the node about 1 mV short. The current that the
 joined wire and the cascode drain draw through the reset switch's PMOS half when the pulse ends sets
 this floor (see the note Reset residual), and neither the bias block nor the one-shot can move it.
-The crossing stands in ``signoff/pending``.
+With the input stage of attempt 3 of the first packet after wake, whose drains and ``joined`` carry
+0.16 and 0.33 fF of wiring instead of 2.52 and 2.63 fF, and the 2.68 um cmim, that current is smaller:
+``reset_residual`` gives 0.43, 0.82 and 0.16 mV (typ, slow_cold, fast_hot) and 0.22 to 0.68 mV at the
+five crossings, 0.67 mV at slow_hot, with pulses of 4.14 to 5.94 ns, and ``wake`` gives 0.28, 0.18
+and 0.08 %.
 
 The other rows hold with the kept design. The comparator on the bias block was read with a copy of
 ``comparator_delay`` that takes ``vbn`` and ``vbp`` from the bias block, outside the rows. At typ
