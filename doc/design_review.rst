@@ -251,10 +251,12 @@ a further reading of the model's plan and the work after it added D5 to D9.
      - CI took 37 minutes on 8 cores, with the four ``lowcurrent`` runs over 10 minutes each and the
        last of them started after every channel run.
      - minor
-     - The benches are listed longest first, which is the order in which signoff starts their
-       runs. The time points of ``lowcurrent`` were counted by phase, and none could go without a
-       coarser figure; the cost of each point was cut instead by an NMOS switch tree and a one-piece
-       top segment in the trim DAC. The model bench simulates the loop without the controller.
+     - signoff starts the runs in the order of the rows that need them, the locked rows first, so
+       the channel's 18 runs start first, ``lowcurrent`` follows, and its run at 1.08 V is the first
+       run of the project's own rows. The time points of ``lowcurrent`` were counted by phase, and
+       none could go without a coarser figure; the cost of each point was cut instead by an NMOS
+       switch tree and a one-piece top segment in the trim DAC. The model bench simulates the loop
+       without the controller.
      - CI wall time of a clean clone in README.md; ``doc/failures.rst``, run time of
        ``lowcurrent``
    * - D4
