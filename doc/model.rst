@@ -98,52 +98,51 @@ Figures whose names begin with ``transistor_`` come from these simulations, and 
 with ``model_`` from the model. ``period_err_pct`` is the worst of the three codes of
 \|model - transistors\| / transistors. ``model_trim`` and ``model_packet_e`` are the code and the
 packet at 10 nA that the model finds when it calibrates on its own reference, and ``bench_cpu_s`` is
-the CPU time of the simulations. The runs of ``make sweep`` below gave:
+the CPU time of the simulations. The ``.ci/run`` of commit 5c656a2 gave:
 
 +--------------------------------------+--------------+--------------+--------------+
 | figure                               | typ          | slow_cold    | fast_hot     |
 +======================================+==============+==============+==============+
-| period at code 4, model / transistors| 1156.57 /    | 1142.15 /    | 1145.72 /    |
-| (ns)                                 | 1156.83      | 1142.07      | 1146.37      |
+| period at code 4, model / transistors| 1136.99 /    | 1182.22 /    | 1075.16 /    |
+| (ns)                                 | 1137.29      | 1182.12      | 1075.96      |
 +--------------------------------------+--------------+--------------+--------------+
-| period at code 16 (ns)               | 1029.18 /    | 1008.98 /    | 1023.13 /    |
-|                                      | 1029.32      | 1008.88      | 1023.57      |
+| period at code 16 (ns)               | 1015.15 /    | 1053.80 /    | 959.84 /     |
+|                                      | 1015.30      | 1053.69      | 960.40       |
 +--------------------------------------+--------------+--------------+--------------+
-| period at code 27 (ns)               | 912.71 /     | 888.01 /     | 911.07 /     |
-|                                      | 912.82       | 887.93       | 911.43       |
+| period at code 27 (ns)               | 903.77 /     | 936.90 /     | 854.47 /     |
+|                                      | 903.89       | 936.83       | 854.94       |
 +--------------------------------------+--------------+--------------+--------------+
-| ``period_err_pct``                   | 0.022        | 0.009        | 0.056        |
+| ``period_err_pct``                   | 0.026        | 0.010        | 0.074        |
 +--------------------------------------+--------------+--------------+--------------+
-| ``model_trim``                       | 18           | 16           | 18           |
+| ``model_trim``                       | 17           | 21           | 12           |
 +--------------------------------------+--------------+--------------+--------------+
-| ``model_packet_e``                   | 62901        | 62964        | 62572        |
+| ``model_packet_e``                   | 62716        | 62437        | 62293        |
 +--------------------------------------+--------------+--------------+--------------+
-| Q at codes 4, 16, 27 (e-)            | 71169, 63220,| 70229, 61919,| 70507, 62857,|
-|                                      | 55952        | 54371        | 55865        |
+| Q at codes 4, 16, 27 (e-)            | 69954, 62351,| 72798, 64785,| 66090, 58894,|
+|                                      | 55400        | 57490        | 52319        |
 +--------------------------------------+--------------+--------------+--------------+
-| lag and pulse at 10 nA (ns)          | 11.24, 4.87  | 10.44, 6.34  | 11.46, 4.40  |
+| lag and pulse at 10 nA (ns)          | 11.15, 4.85  | 10.45, 5.24  | 11.29, 4.79  |
 +--------------------------------------+--------------+--------------+--------------+
-| blanking (ns)                        | 185.2        | 152.8        | 198.2        |
+| blanking (ns)                        | 183.8        | 152.1        | 196.5        |
 +--------------------------------------+--------------+--------------+--------------+
 | pin at 0.1 and 10 nA (mV)            | 47.9, -87.5  | 36.4, -72.2  | 106.0, -53.2 |
 +--------------------------------------+--------------+--------------+--------------+
-| node leakage (pA)                    | -0.062       | -0.030       | -0.752       |
+| node leakage (pA)                    | -0.062       | -0.030       | -0.757       |
 +--------------------------------------+--------------+--------------+--------------+
-| noise estimate at the corner (e-)    | 72.1         | 63.5         | 77.1         |
+| noise estimate at the corner (e-)    | 69.4         | 61.9         | 73.7         |
 +--------------------------------------+--------------+--------------+--------------+
-| ``bench_cpu_s``                      | 252          | 250          | 237          |
+| ``bench_cpu_s``                      | 206          | 259          | 178          |
 +--------------------------------------+--------------+--------------+--------------+
 
-The transistor loop takes about half of the CPU time. With the trim DAC's 169 devices in it a time
-point costs two and a half times as much as with a tap from a source, so the other decks take their
-threshold from a source behind the ladder's output resistance and decoupling. The planted fault
-``tests/faults/cmim_half_area.patch`` draws the integration capacitor at half its area in the
-schematic and the layout alike. The patched integrator passes DRC and LVS in its own configuration,
-and the held codes still agree within 0.031 % at typ. The model's own calibration ends at code 0 with
-packets of 56705, 54151 and 57647 e- (typ, slow_cold, fast_hot), so ``model_trim`` and
-``model_packet_e`` fail at every corner. ``signoff run --only faults`` read ``model_trim`` 0 at all
-three corners on its patched copy; its run of every row on the clean tree was stopped, because a whole
-``signoff run`` makes it.
+In that run the transistor loop took 80 s of the 206 s at typ. The trim DAC's devices make each of
+its time points dearer than with a tap from a source, so the other decks take their threshold from a
+source behind the ladder's output resistance and decoupling. The planted fault
+``tests/faults/cmim_half_area.patch`` draws the integration capacitor at half its area (1.9 um
+square instead of 2.68 um) in the schematic and the layout alike. In the ``.ci/run`` of commit 5c656a2
+its patched copy gave a node of 14.6, 15.2 and 14.0 fF (typ, slow_cold, fast_hot) and held codes that
+still agreed within 0.10 %, while the model's own calibration ended at code 0 with packets of 52866,
+53847 and 50858 e-, so ``model_trim`` and ``model_packet_e`` fail at every corner and signoff's fault
+check read the catch on ``model_trim``.
 
 Sweep
 -----
@@ -171,8 +170,9 @@ with the parameters that it left: a calibration and a 20 ms frame at 33 detector
 
 .. image:: sweep.png
 
-All 99 dwells finished. The counts lie within 0.34 % of full scale of a straight line at every
-corner. The law reads the current within 0.29 % at typ and 0.51 % at slow_cold over the whole range,
-and within 0.97 % at fast_hot, where the node's leakage of -0.75 pA is 0.75 % of 0.1 nA; above 1 nA
-it stays within 0.21 %. One count is 0.5 % of a frame at 0.1 nA. The law's single dead time leaves
-about -0.1 % at 1 nA, where the lag is about 8 ns longer than at 10 nA.
+All 99 dwells of the run in ``doc/sweep.csv`` finished, on the trim codes that the channel finds
+(17, 21 and 12). The counts lie within 0.32 % of full scale of a straight line at every corner. The
+law reads the current within 0.58 % at typ and 0.37 % at slow_cold over the whole range, and within
+0.97 % at fast_hot, where the node's leakage of -0.76 pA is 0.76 % of 0.1 nA; from 1 nA up it stays
+within 0.22 %. One count is 0.5 % of a frame at 0.1 nA, and the law's error at the lowest currents
+moves by about that much from one current to the next.
