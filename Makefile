@@ -62,10 +62,14 @@ sweep: setup extracted model
 	python3 -m pip install --quiet --no-cache-dir matplotlib==3.11.2
 	python3 -m model.sweep --jobs $(JOBS); status=$$?; python3 -m model.plot && exit $$status
 
-# IHP's PCells need the kit's KLayout set-up and the technology name that the script sets
+# IHP's PCells need the kit's KLayout set-up and the technology name that the script sets.
+# The kit's PCell library writes and deletes fixed file names in the temporary folder as it loads,
+# so two KLayout runs at once (the faults' builds) break each other; each run gets a folder of its own.
+KLAYOUT := TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r
+
 layout:
 	mkdir -p $(GDS_DIR)
-	OUT=$(GDS_DIR) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frontend.py
+	tmp=$$(mktemp -d) && OUT=$(GDS_DIR) $(KLAYOUT) layout/frontend.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic extracts each finger as a device of its own; the benches simulate the fingers joined
 extracted: layout
@@ -75,7 +79,7 @@ extracted: layout
 
 # doc/frontend_layout.png is committed; this target remakes it from the drawn blocks
 picture: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
+	tmp=$$(mktemp -d) && $(KLAYOUT) layout/picture.py; status=$$?; rm -rf $$tmp; exit $$status
 
 logic:
 	mkdir -p $(LOGIC_DIR)

@@ -830,3 +830,14 @@ follows the one-shot's pulse from the same trip point, and the model interpolate
 trip point between them. The worst of the three codes is then 0.022, 0.009 and 0.056 % (typ,
 slow_cold, fast_hot).
 
+
+KLayout runs at once
+--------------------
+
+In a whole ``.ci/run`` the build of the fault ``cascode_on_vb`` failed with 'no PCell nmos in
+SG13_dev', which signoff counts as no catch. The faults' builds (``make extracted``) ran at the same
+time, and the kit's PCell library preprocesses its modules into fixed file names in the temporary
+folder (``via_stack_code_pre.py`` among them) and deletes each after loading it, so one KLayout run
+deleted a file that the other was loading. ``make layout`` and ``make picture`` now give each KLayout
+run a temporary folder of its own through TMPDIR; three pairs of ``make layout`` at once then drew
+both copies every time.
