@@ -44,7 +44,9 @@ schematic, which in the channel and model benches is the trim DAC and the bias; 
 is extracted. The verdict of `signoff/tally.toml` was `SIGNOFF OPEN`, and the four drawn blocks'
 configurations passed. Only the rows of the controller's flow, which is not built yet, fail; they
 stand in `signoff/pending`. `.ci/run` took 1635 s on the 8 cores of a machine on which a
-`loop_packets` run takes 69 s of one core.
+`loop_packets` run takes 69 s of one core. A later `.ci/run` of 3d0e618 failed because two faults'
+builds ran KLayout at once and broke each other (`doc/failures.rst`); after the fix, a `.ci/run` of
+107e23f on a clean clone gave the same figures and verdicts in 1659 s.
 
 | row | limit | typ | slow_cold | fast_hot | bench | state |
 |---|---|---|---|---|---|---|
