@@ -464,7 +464,7 @@ calibration and counting, and only the shared diffusion of each cascode drain (0
 depends on its own switch. Slow_cold sample 1 now counts at 1.0099 us against 1.0066 us on the
 reference path at code 22 (0.33 %), a packet of 63030 e-. Nominal runs search to codes 19, 22 and 12
 (typ, slow_cold, fast_hot). ``input_leakage`` gives 0.81 pA at fast_hot, 0.11 pA at fast_hot and
-1.08 V and 0.07 pA at slow_cold, against 1.25 pA. In the ``.ci/run`` whose figures the README gives,
+1.08 V and 0.07 pA at slow_cold, against 1.25 pA. In the ``.ci/run`` of 61de8c7,
 the nominal runs and five seeds at each corner give packets from 62278 to 63030 e- and codes from 7
 to 26.
 
@@ -534,7 +534,7 @@ blanking 215 ns, against 4.35 and 171 ns on the schematic. ``delay`` carries 3.2
 is now 5.5 um in five fingers (550 nA) instead of 2 um (200 nA); six fingers gave 3.51 ns at fast_hot,
 close to 3 ns, and five of 1 um gave 5.80 ns at slow_cold, close to 6 ns. The blanking capacitor is now
 2.8 um square (12.2 fF) instead of 3.4 um, so that its wiring keeps the blanking at the fast_wcs
-crossing, 246.6 ns on the schematic, below 250 ns. In the ``.ci/run`` whose figures the README gives,
+crossing, 246.6 ns on the schematic, below 250 ns. In the ``.ci/run`` of 8c6b0e9,
 the pulse is 4.21, 5.40 and 4.10 ns and the blanking 160, 129 and 198 ns (typ, slow_cold, fast_hot),
 6 % shorter at typ than on the schematic, so the tick rate at 1 and 10 uA (``overload``), which the
 blanking sets, rose from 5.05 to 5.38 MHz at typ.
@@ -598,7 +598,7 @@ edge.
 First packet after wake on the extracted front end
 --------------------------------------------------
 
-In the ``.ci/run`` whose figures the README gives, the first packet after wake is 0.92 % and 0.39 %
+In the ``.ci/run`` of 8c6b0e9, the first packet after wake is 0.92 % and 0.39 %
 longer than the steady packet at typ and slow_cold and 1.67 % shorter at fast_hot, against 1 %. The schematic without wire loads (``signoff sim
 --schematic``) gives 0.94 and 0.46 %. A steady period holds the dead time of the reset pulse and the
 comparator, which the first packet after the release lacks, and a steady packet starts with the
@@ -652,8 +652,9 @@ capacitance stay under 0.5 ns, which no row held. Its bench, ``reset_residual``,
 end with the bias block as in the channel, counting 10 nA at the threshold of trim code 4, the lowest
 that ``trim_margin`` allows, so that each reset starts from the deepest ramp of a calibrated channel.
 It reads VRESET at the integrator's pin less the node where each of the one-shot's reset pulses in
-4.6 us ends, as ``tick`` falls through half the supply. The row holds at every corner and
-crossing:
+4.6 us ends, as ``tick`` falls through half the supply. With the input stage as it was drawn before
+attempt 3 of the first packet after wake, the 2.5 um cmim and the first one-shot sink, ``signoff sim``
+of the bench gave:
 
 ============  ==========  ============
 corner        pulse, ns   residual, mV
