@@ -302,3 +302,9 @@ a further reading of the model's plan and the work after it added D5 to D9.
      - The model has no such term, and the pin's level enters only through the shunt.
      - ``model`` against the transistor loop at 10 nA; the model against ``lowcurrent`` at 0.5 nA
        belongs to the datasheet, which is not written yet
+   * - D10
+     - A search started while ``vb`` still charges its 5 pF from 8 nA after power-up sets the packet
+       outside its limit.
+     - major
+     - ``en`` rises at least 250 us after AVDD and IBIAS (README.md).
+     - ``startup`` at the three corners, outside CI

@@ -7,7 +7,14 @@ time the node falls to the trimmed threshold VTRIM, a PMOS-input comparator fire
 packet of 62500 e-. A successive-approximation search calibrates the packet at every enable. The bench
 switches a 10 nA reference in while `en` is high and `ready` is low, the controller waits 12 us for
 its pin to settle, and the search then times eight packets of the reference against the 20 MHz clock
-and sets a 5-bit trim of the threshold between 0.275 and 0.425 V. The controller is synthesisable
+and sets a 5-bit trim of the threshold between 0.275 and 0.425 V. `en` must rise no sooner than
+250 us after AVDD and IBIAS reach their levels, because `vb` charges its 5 pF from 8 nA, the reference
+pin follows it, and a search started earlier can set the packet outside its limit. In `startup`
+(`signoff sim crossings/crossings.toml startup --corner NAME`, run once at each corner on this tree),
+the supply, the references and IBIAS rise together from zero in 1 us with no initial condition: `vb`
+comes within 1 mV of its final level 123.0, 219.3 and 13.5 us after they are up (typ, slow_cold,
+fast_hot), and with `en` at 250 us the search finds codes 17, 21 and 12, those of the channel runs
+from a settled bias, and packets of 62732, 62439 and 62336 e-. The controller is synthesisable
 SystemVerilog and runs inside ngspice through d_cosim and Verilator. The four front-end blocks are
 drawn by one klayout.db script, and every bench simulates their extracted netlists; the trim DAC and
 the bias stay schematics. A real-number SystemVerilog model of the channel (`doc/model.rst`) takes its
@@ -63,7 +70,7 @@ builds ran KLayout at once and broke each other (`doc/failures.rst`); after the 
 | power | at most 10 uW at typ | 5.02 uW | | | channel | met |
 | powerdown_current | at most 50 nA at fast_hot | | | 28.2 nA | pdcurrent | met |
 | packet_noise, at 85 C | at most 150 e- rms | 76.9 | 79.7 | 73.7 | noise | met |
-| packet_noise_low, stretch | at most 80 e- rms | 76.9 | 79.7 | 73.7 | noise | met |
+| packet_noise_low, stretch | at most 80 e- rms | see below | see below | see below | noise | missed |
 | packet_10n_tight, stretch | within 1 % | as packet_10n | as packet_10n | as packet_10n | channel | met |
 | model_period | at most 1 % | 0.026 % | 0.010 % | 0.074 % | model | met |
 | model_trim | codes 4 to 27 | 17 | 21 | 12 | model | met |
@@ -114,7 +121,10 @@ The noise figure is an estimate: kTC of the node from its capacitance at 85 C, a
 the comparator's and ladder's noise from `.noise` at the crossing, referred to the input with the
 low-frequency gain and integrated from 50 Hz to 10 GHz. At 85 C the node is 19.3, 20.3 and 18.3 fF
 (typ, slow_cold, fast_hot), and the estimate is 76.9, 79.7 and 73.7 e- rms (`noise`), which meets
-the 150 e- row and the 80 e- stretch row.
+the 150 e- row. These figures are low, because the comparator's noise is referred from `cmp`, where
+the inverters narrow the band below what a crossing passes; referred from the amplifier's output
+`stage`, the estimate is above 80 e- at 85 C, so the 80 e- stretch row is missed. signoff prints the
+stretch row from the `noise` bench's figure, and reads it as met.
 
 Three planted faults ran on patched copies in the same `.ci/run`:
 
@@ -254,11 +264,12 @@ drawn blocks' configurations beside `signoff/tally.toml`.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, listed in `signoff/tally.toml`, except `model`,
-whose command (`python3 -m model`) writes its decks from those named `benches/model_*.sp`, and
-`logic`. The channel decks run the whole circuit with the controller and write waveforms that
-`measure/` turns into figures. The loop and channel decks run with gear integration, reltol 1e-5,
-trtol 1 and a 5 ns maximum step, `lowcurrent` with a 20 ns maximum step, `overload` with a 2 ns one,
+Each bench is a plain ngspice deck in `benches/`, listed in `signoff/tally.toml` or, for `startup`,
+which CI does not run, in `crossings/crossings.toml`, except `model`, whose command
+(`python3 -m model`) writes its decks from those named `benches/model_*.sp`, and `logic`. The
+channel decks run the whole circuit with the controller and write waveforms that `measure/` turns
+into figures. The loop and channel decks run with gear integration, reltol 1e-5, trtol 1 and a 5 ns
+maximum step, `lowcurrent` with a 20 ns maximum step, `overload` with a 2 ns one,
 and `wake` and `pdcurrent` with reltol 1e-4 (see `doc/failures.rst`). The times are the spans of each
 run in the `.ci/run` of the results, from its deck's writing to its log's last line, with eight runs
 sharing the 8 cores and the drawn blocks' configurations running beside them at the start; each run
@@ -306,6 +317,6 @@ points a cycle over the whole circuit. This stands in `signoff/pending`.
 | `measure/` | figures from the channel decks' waveforms, run by signoff after each deck |
 | `tb/` | the controller bench and the reset test, in Icarus |
 | `signoff/` | `tally.toml`, a configuration of kind `analog` for each drawn block with their common part in `frontend/analog.toml`, the copy of the locked limits, and `pending` |
-| `crossings/` | `crossings.toml`, the corners that the ranges allow and CI does not run |
+| `crossings/` | `crossings.toml`, the corners that the ranges allow and CI does not run, and the `startup` bench, which CI does not run either |
 | `tests/` | tests of the measurement code and of the model bench's figures, with their inputs in `cases/`, and planted faults in `faults/` |
 | `doc/` | `design_review.rst`, `failures.rst`, `model.rst`, the sweep's table and plot, and the layout picture |
