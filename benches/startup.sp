@@ -15,7 +15,7 @@ vstop stop_source 0 pulse(0 {vdd} 307u 200p 200p 100n 20u)
 
 .control
 set num_threads=1
-* supply, references and bias ramp together from zero in 1 us
+* ramp from zero in 1 us
 alter @vavdd[pwl] = [ 0 0 1u $&vdd ]
 alter @vbias_rail[pwl] = [ 0 0 1u $&vdd ]
 alter @ibias[pwl] = [ 0 0 1u 20n ]

@@ -306,5 +306,5 @@ a further reading of the model's plan and the work after it added D5 to D9.
      - A search started while ``vb`` still charges its 5 pF from 8 nA after power-up sets the packet
        outside its limit.
      - major
-     - ``en`` rises at least 250 us after AVDD and IBIAS (README.md).
+     - README.md gives the least wait from AVDD and IBIAS to ``en``.
      - ``startup`` at the three corners, outside CI

@@ -10,11 +10,12 @@ its pin to settle, and the search then times eight packets of the reference agai
 and sets a 5-bit trim of the threshold between 0.275 and 0.425 V. `en` must rise no sooner than
 250 us after AVDD and IBIAS reach their levels, because `vb` charges its 5 pF from 8 nA, the reference
 pin follows it, and a search started earlier can set the packet outside its limit. In `startup`
-(`signoff sim crossings/crossings.toml startup --corner NAME`, run once at each corner on this tree),
-the supply, the references and IBIAS rise together from zero in 1 us with no initial condition: `vb`
-comes within 1 mV of its final level 123.0, 219.3 and 13.5 us after they are up (typ, slow_cold,
-fast_hot), and with `en` at 250 us the search finds codes 17, 21 and 12, those of the channel runs
-from a settled bias, and packets of 62732, 62439 and 62336 e-. The controller is synthesisable
+(`signoff sim crossings/crossings.toml startup --corner NAME`, run once at each corner on the circuits
+of commit aa1340e, the front end extracted and the trim DAC and the bias as schematics), the supply,
+the references and IBIAS rise together from zero in 1 us with no initial condition: `vb` comes within
+1 mV of its final level 123.0, 219.3 and 13.5 us after they are up (typ, slow_cold, fast_hot), and
+with `en` at 250 us the search finds codes 17, 21 and 12, those of the channel runs from a settled
+bias, and packets of 62732, 62439 and 62336 e-. The controller is synthesisable
 SystemVerilog and runs inside ngspice through d_cosim and Verilator. The four front-end blocks are
 drawn by one klayout.db script, and every bench simulates their extracted netlists; the trim DAC and
 the bias stay schematics. A real-number SystemVerilog model of the channel (`doc/model.rst`) takes its
