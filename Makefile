@@ -21,7 +21,7 @@ NGSPICE := ngspice
 all: signoff
 
 setup:
-	python3 -m pip install --quiet --no-cache-dir numpy==2.4.6 pytest==8.4.2
+	python3 -m pip install --quiet --no-cache-dir numpy==2.4.6 pytest==8.4.2 klayout==0.30.12
 
 test: setup cosim
 	python3 -m pytest -q tests
@@ -67,9 +67,11 @@ sweep: setup extracted model
 # so two KLayout runs at once (the faults' builds) break each other; each run gets a folder of its own.
 KLAYOUT := TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r
 
+# layout/rules.py checks the kit's rules that its deck, as signoff runs it, misses
 layout:
 	mkdir -p $(GDS_DIR)
 	tmp=$$(mktemp -d) && OUT=$(GDS_DIR) $(KLAYOUT) layout/frontend.py; status=$$?; rm -rf $$tmp; exit $$status
+	python3 layout/rules.py $(DRAWN:%=$(GDS_DIR)/%.gds)
 
 # Magic extracts each finger as a device of its own; the benches simulate the fingers joined
 extracted: layout

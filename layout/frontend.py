@@ -170,12 +170,14 @@ def row(block, kind, sizes, x, y, gap=0.6):
     return devices
 
 
-def capacitor(block, x, y, side, node, plate):
-    # node on the top plate, brought out on TopMetal1 to a via stack beside the bottom plate;
-    # the bottom plate on avss lies under the node's plate and shields it from the wires below
+def capacitor(block, island, y, side, node, plate):
+    # node on the top plate, brought out on TopMetal1 to a via stack at island beside the bottom plate;
+    # the bottom plate on avss lies under the node's plate and shields it from the wires below.
+    # The island's metal5 runs beside the plate's 0.6 um margin for more than 1 um when the node lies
+    # far from the plate's middle, so it keeps the wide-line space (M5.e), not the minimum.
+    x = island - 0.31 - 0.24 - 0.6 - side
     device = block.device("cmim", x, y, w=f"{side}u", l=f"{side}u")
     middle = y + side / 2
-    island = x + side + 0.6 + 0.21 + 0.31
     # below 2.68 um the PCell's top plate is narrower than TopMetal1's 1.64 um, so the strip covers it whole
     top_plate = device.instance.cell.dbbox_per_layer(layer("topmetal1")).moved(x, y)
     block.box("topmetal1", top_plate.left, middle - 0.82, island + 0.63, middle + 0.82)
@@ -250,7 +252,7 @@ def integrator():
         block.link(net, x)
         x += PITCH
     side = 2.68
-    capacitor(block, island - side - 1.12, middle["int"] - side / 2, side, middle["int"], middle["avss"])
+    capacitor(block, island, middle["int"] - side / 2, side, middle["int"], middle["avss"])
     for net in ["int", "vreset", "rst", "hold", "avdd", "avss"]:
         block.pin(net)
     # hold_b reaches no device here; the port is kept for the level above
@@ -655,6 +657,8 @@ def oneshot():
     xbn = right_of("nmos", xin, space, DOUBLE)
     xbz = right_of("nmos", xbn, space, MINIMUM)
     ptap = block.device("ptap1", xbz.activ.right + passage, -0.24, w="0.78u", l="0.78u")
+    # the sink's far end lies more than 20 um from the middle tap (LU.b), so it has a tap of its own
+    end_tap = block.device("ptap1", xds.activ.left - 1.38, -0.24, w="0.78u", l="0.78u")
     xs1s = right_of("nmos", ptap, space, starved)
     # the armed strap passes the sense columns wider apart
     xs1n = right_of("nmos", xs1s, wide, MINIMUM)
@@ -710,7 +714,7 @@ def oneshot():
     block.track("rst", middle["rst"], [xrn2.column(1), xrn1.column(0)], [xrp2.column(1, up=False)], reach=[right])
     block.track("sense", middle["sense"], [xs1s.column(1, up=False), xs1n.column(0)])
     block.track("avss", middle["avss"], [*(xds.column(k) for k in sink[::2]), xdz.column(0), xin.column(0), xbn.column(0),
-                                        xbz.column(1), ptap.tap(), xs1s.column(0), xs2n.column(0), xtn2.column(0),
+                                        xbz.column(1), ptap.tap(), end_tap.tap(), xs1s.column(0), xs2n.column(0), xtn2.column(0),
                                         xrn2.column(0), xrn1.column(1)], reach=[island - 1.12])
     block.track("avdd", middle["avdd"], [], [ntap.tap(), xdp.column(0, up=False), xip.column(1, up=False),
                                             xbcut.column(0, up=False), xs1p.column(0, up=False), xs2p.column(0, up=False),
@@ -727,7 +731,7 @@ def oneshot():
     top = {"vbp": upper + 0.8, "fire_b": upper + 1.3}
     block.track("vbp", top["vbp"], [block.gate(xbs, below=False)])
     block.track("fire_b", top["fire_b"], [block.gate(xdp, below=False), xtp2.column(1, up=False)])
-    capacitor(block, island - blanking - 1.12, 0.3, blanking, middle["armed"], middle["avss"])
+    capacitor(block, island, 0.3, blanking, middle["armed"], middle["avss"])
     for net in ["avss", "avdd", "vbn", "sleep", "vbp"]:
         block.pin(net)
     for net in ["cmp", "rst"]:

@@ -172,13 +172,15 @@ The picture shows, left to right, the input stage, the integrator, the comparato
 | block | area | wiring | layout |
 |---|---|---|---|
 | input stage | 299.9 um2 | 12.4 fF | one chain, mirror-symmetric about the joined diffusion: a dummy, the detector DI on its cascode's source diffusion, the two select switches, the reference cascode and DI, a dummy; the dump switches and the node device stand upright over the diffusions that they drain, on metal1 columns 0.5 and 1.4 um long |
-| integrator | 156.6 um2 | 26.4 fF | cmim of 2.68 um with its top plate on the node and its bottom plate on `avss` under it; the node leaves on TopMetal1 to a via stack beside the plate; the reset switch's devices nearest the capacitor, the reset drive farthest |
+| integrator | 157.0 um2 | 26.4 fF | cmim of 2.68 um with its top plate on the node and its bottom plate on `avss` under it; the node leaves on TopMetal1 to a via stack beside the plate; the reset switch's devices nearest the capacitor, the reset drive farthest |
 | comparator | 435.3 um2 | 55.7 fF | input pair as halves of 0.5 um in a line A B B A with end dummies, in an n-well of its own on `tail`; each fast net as short local metal, the controls contacted outside the rows; the tail and starved-supply fingers in a stack |
-| one-shot | 275.3 um2 | 50.1 fF | the delay sink (3.3 um long) and the blanking capacitor at one end, the pins of `cmp` and `rst` at the other, so that the level above keeps them away from the node |
+| one-shot | 284.4 um2 | 50.1 fF | the delay sink (3.3 um long), with a substrate tie beyond its far end, and the blanking capacitor at one end, the pins of `cmp` and `rst` at the other, so that the level above keeps them away from the node |
 
 Area is the cell's box and wiring the sum of the extracted coupling capacitances, from signoff's
-`area_um2` and `wiring_fF` in the `.ci/run` of the results. `signoff extract` of the same layout gives
-the nets that matter:
+`area_um2` and `wiring_fF` in the `.ci/run` of the results; those of the integrator and the one-shot
+are from `signoff run signoff/tally_oneshot.toml --only drc,lvs,pex` on the present layout, in which
+the integrator's capacitor lies 0.03 um farther from its via stack and the one-shot's sink has its
+own tie. `signoff extract` of the same layout gives the nets that matter:
 
 | net | wiring | net | wiring |
 |---|---|---|---|
@@ -203,6 +205,13 @@ extraction:
 | `tally_integrator` | `node_leakage` | `input_leakage` | clean, match |
 | `tally_comparator` | `comparator_lag` | `comparator_delay` | clean, match |
 | `tally_oneshot` | `oneshot_width` | `oneshot_pulse` | clean, match |
+
+signoff's DRC runs the kit's KLayout deck, which misses two rules: its M1.e and Mn.e (the space
+beside a line wider than 0.3 or 0.39 um over a run of more than 1 um) see no space beside a wide
+line, and its LU.b passes a whole N+ activ once any part of it lies within 20 um of a substrate
+tie. `make layout` therefore runs `layout/rules.py`, which checks M1.e to M5.e, LU.a and LU.b on
+each part of the four blocks and fails the build on any violation; it finds none. The item stands in
+`signoff/pending` as a tool row.
 
 Magic extracts each finger of a device as a device of its own. `make extracted` writes Magic's
 netlist of each block and `layout/parallel.py` joins the fingers of each device into one device of ng
@@ -311,7 +320,7 @@ points a cycle over the whole circuit. This stands in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file: the six leaf blocks, `tally_frontend` and `tally_channel` |
-| `layout/` | `frontend.py`, which draws the four front-end blocks; `parallel.py`, which joins extracted fingers; `picture.py`, which generates `doc/frontend_layout.png` |
+| `layout/` | `frontend.py`, which draws the four front-end blocks; `rules.py`, which checks the kit's rules that signoff's DRC misses; `parallel.py`, which joins extracted fingers; `picture.py`, which generates `doc/frontend_layout.png` |
 | `rtl/` | `tally_controller.sv` and the d_cosim wrapper `tally_cosim.v` |
 | `model/` | the real-number model, its benches in Icarus, the model bench's command (`python3 -m model`), the sweep and its plot |
 | `benches/` | ngspice decks of the channel and of each block, the decks of the model bench, and the bench supplies |
@@ -319,5 +328,5 @@ points a cycle over the whole circuit. This stands in `signoff/pending`.
 | `tb/` | the controller bench and the reset test, in Icarus |
 | `signoff/` | `tally.toml`, a configuration of kind `analog` for each drawn block with their common part in `frontend/analog.toml`, the copy of the locked limits, and `pending` |
 | `crossings/` | `crossings.toml`, the corners that the ranges allow and CI does not run, and the `startup` bench, which CI does not run either |
-| `tests/` | tests of the measurement code and of the model bench's figures, with their inputs in `cases/`, and planted faults in `faults/` |
+| `tests/` | tests of the measurement code, of the layout rule check and of the model bench's figures, with their inputs in `cases/`, and planted faults in `faults/` |
 | `doc/` | `design_review.rst`, `failures.rst`, `model.rst`, the sweep's table and plot, and the layout picture |
