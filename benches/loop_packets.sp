@@ -52,7 +52,10 @@ let high = v(cmp) gt v(half)
 let rising = (high[1,last] - high[0,last-1]) gt 0
 let cmp_edges = floor(mean(rising) * last + 0.5)
 echo "cmp_edges = $&cmp_edges"
-* each pulse: width, interval from the one before, 10 to 90 percent rise of cmp
+* each pulse that ended in the run: width, interval from the one before, 10 to 90 percent rise of cmp
+let high = v(rst) gt v(half)
+let falling = (high[0,last-1] - high[1,last]) gt 0
+let pulses = floor(mean(falling) * last + 0.5)
 let low = 0.1 * v(half)[0] * 2
 let top = 0.9 * v(half)[0] * 2
 let count = 0
@@ -63,7 +66,7 @@ let cmp_rise_ns = 0
 let period_min_ns = 1e6
 let period_max_ns = 0
 let before = 0
-while count < packets
+while count < pulses
   let count = count + 1
   meas tran start when v(rst)=v(half) rise=$&count
   meas tran end when v(rst)=v(half) fall=$&count

@@ -426,6 +426,9 @@ Pulse count of the loop deck
 ``loop_packets`` counted its pulses as the mean of a vector of rising edges times its length, which
 can come out as 31.000...01. Its loop over the pulses then ran a 32nd ``meas`` that failed, and
 ``period_min_ns`` read 0 in some runs of the seeds at typ. The count is now rounded to an integer.
+In the ``.ci/run`` of 3f510de the 35th pulse at fast_hot rose 2.3 ns before the run's end at 30 us
+and fell after it, so its ``meas`` of the falling edge failed and both rows of the deck gave no value.
+The loop now runs over the pulses that fell within the run, as ``reset_residual`` does.
 
 Trim range in the revision
 --------------------------
