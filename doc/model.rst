@@ -98,32 +98,32 @@ Figures whose names begin with ``transistor_`` come from these simulations, and 
 with ``model_`` from the model. ``period_err_pct`` is the worst of the three codes of
 \|model - transistors\| / transistors. ``model_trim`` and ``model_packet_e`` are the code and the
 packet at 10 nA that the model finds when it calibrates on its own reference, and ``bench_cpu_s`` is
-the CPU time of the simulations. The ``.ci/run`` of commit 5c656a2 gave:
+the CPU time of the simulations. The ``.ci/run`` of commit 5d2d127 gave:
 
 +--------------------------------------+--------------+--------------+--------------+
 | figure                               | typ          | slow_cold    | fast_hot     |
 +======================================+==============+==============+==============+
-| period at code 4, model / transistors| 1136.99 /    | 1182.22 /    | 1075.16 /    |
-| (ns)                                 | 1137.29      | 1182.12      | 1075.96      |
+| period at code 4, model / transistors| 1136.22 /    | 1181.44 /    | 1074.39 /    |
+| (ns)                                 | 1136.51      | 1181.35      | 1075.19      |
 +--------------------------------------+--------------+--------------+--------------+
-| period at code 16 (ns)               | 1015.15 /    | 1053.80 /    | 959.84 /     |
-|                                      | 1015.30      | 1053.69      | 960.40       |
+| period at code 16 (ns)               | 1014.46 /    | 1053.11 /    | 959.15 /     |
+|                                      | 1014.62      | 1053.00      | 959.71       |
 +--------------------------------------+--------------+--------------+--------------+
-| period at code 27 (ns)               | 903.77 /     | 936.90 /     | 854.47 /     |
-|                                      | 903.89       | 936.83       | 854.94       |
+| period at code 27 (ns)               | 903.16 /     | 936.29 /     | 853.86 /     |
+|                                      | 903.28       | 936.21       | 854.33       |
 +--------------------------------------+--------------+--------------+--------------+
-| ``period_err_pct``                   | 0.026        | 0.010        | 0.074        |
+| ``period_err_pct``                   | 0.026        | 0.010        | 0.075        |
 +--------------------------------------+--------------+--------------+--------------+
 | ``model_trim``                       | 17           | 21           | 12           |
 +--------------------------------------+--------------+--------------+--------------+
-| ``model_packet_e``                   | 62716        | 62437        | 62293        |
+| ``model_packet_e``                   | 62673        | 62396        | 62249        |
 +--------------------------------------+--------------+--------------+--------------+
-| Q at codes 4, 16, 27 (e-)            | 69954, 62351,| 72798, 64785,| 66090, 58894,|
-|                                      | 55400        | 57490        | 52319        |
+| Q at codes 4, 16, 27 (e-)            | 69906, 62308,| 72750, 64742,| 66042, 58852,|
+|                                      | 55362        | 57452        | 52281        |
 +--------------------------------------+--------------+--------------+--------------+
 | lag and pulse at 10 nA (ns)          | 11.15, 4.85  | 10.45, 5.24  | 11.29, 4.79  |
 +--------------------------------------+--------------+--------------+--------------+
-| blanking (ns)                        | 183.8        | 152.1        | 196.5        |
+| blanking (ns)                        | 183.5        | 151.8        | 196.1        |
 +--------------------------------------+--------------+--------------+--------------+
 | pin at 0.1 and 10 nA (mV)            | 47.9, -87.5  | 36.4, -72.2  | 106.0, -53.2 |
 +--------------------------------------+--------------+--------------+--------------+
@@ -131,17 +131,17 @@ the CPU time of the simulations. The ``.ci/run`` of commit 5c656a2 gave:
 +--------------------------------------+--------------+--------------+--------------+
 | noise estimate at the corner (e-)    | 69.4         | 61.9         | 73.7         |
 +--------------------------------------+--------------+--------------+--------------+
-| ``bench_cpu_s``                      | 206          | 259          | 178          |
+| ``bench_cpu_s``                      | 136          | 135          | 119          |
 +--------------------------------------+--------------+--------------+--------------+
 
-In that run the transistor loop took 80 s of the 206 s at typ. The trim DAC's devices make each of
+In that run the transistor loop took 60 s of the 136 s at typ. The trim DAC's devices make each of
 its time points dearer than with a tap from a source, so the other decks take their threshold from a
 source behind the ladder's output resistance and decoupling. The planted fault
 ``tests/faults/cmim_half_area.patch`` draws the integration capacitor at half its area (1.9 um
-square instead of 2.68 um) in the schematic and the layout alike. In the ``.ci/run`` of commit 5c656a2
+square instead of 2.68 um) in the schematic and the layout alike. In the ``.ci/run`` of commit 5d2d127
 its patched copy gave a node of 14.6, 15.2 and 14.0 fF (typ, slow_cold, fast_hot) and held codes that
-still agreed within 0.10 %, while the model's own calibration ended at code 0 with packets of 52866,
-53847 and 50858 e-, so ``model_trim`` and ``model_packet_e`` fail at every corner and signoff's fault
+still agreed within 0.10 %, while the model's own calibration ended at code 0 with packets of 52816,
+53797 and 50808 e-, so ``model_trim`` and ``model_packet_e`` fail at every corner and signoff's fault
 check read the catch on ``model_trim``.
 
 Sweep
@@ -172,7 +172,7 @@ with the parameters that it left: a calibration and a 20 ms frame at 33 detector
 
 All 99 dwells of the run in ``doc/sweep.csv`` finished, on the trim codes that the channel finds
 (17, 21 and 12). The counts lie within 0.32 % of full scale of a straight line at every corner. The
-law reads the current within 0.58 % at typ and 0.37 % at slow_cold over the whole range, and within
-0.97 % at fast_hot, where the node's leakage of -0.76 pA is 0.76 % of 0.1 nA; from 1 nA up it stays
+law reads the current within 0.33 % at typ and 0.43 % at slow_cold over the whole range, and within
+1.04 % at fast_hot, where the node's leakage of -0.76 pA is 0.76 % of 0.1 nA; from 1 nA up it stays
 within 0.22 %. One count is 0.5 % of a frame at 0.1 nA, and the law's error at the lowest currents
 moves by about that much from one current to the next.

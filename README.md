@@ -44,38 +44,36 @@ moving wires.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 5c656a2 on a clean clone with an empty HOME and
+Every figure below comes from one `.ci/run` of commit 5d2d127 on a clean clone with an empty HOME and
 nothing else running, on the extracted netlists of the four drawn front-end blocks (see Layout), with
 the trim DAC and the bias as schematics with the kit's junctions, and the controller in the loop
 through d_cosim. signoff labels a row "met on the schematic" whenever a block of its bench is a
 schematic, which in the channel and model benches is the trim DAC and the bias; the front end in them
 is extracted. The verdict of `signoff/tally.toml` was `SIGNOFF OPEN`, and the four drawn blocks'
 configurations passed. Only the rows of the controller's flow, which is not built yet, fail; they
-stand in `signoff/pending`. `.ci/run` took 1635 s on the 8 cores of a machine on which a
-`loop_packets` run takes 69 s of one core. A later `.ci/run` of 3d0e618 failed because two faults'
-builds ran KLayout at once and broke each other (`doc/failures.rst`); after the fix, a `.ci/run` of
-107e23f on a clean clone gave the same figures and verdicts in 1659 s.
+stand in `signoff/pending`. `.ci/run` took 993 s on the 8 cores of a machine on which a
+`loop_packets` run at typ takes 31 s of one core.
 
 | row | limit | typ | slow_cold | fast_hot | bench | state |
 |---|---|---|---|---|---|---|
 | function_typ, function | 19 to 21 counts in 20 us | 20 | 20 | 20 | channel | met |
 | one_count_per_reset | 0 | 0 | 0 | 0 | channel | met |
-| packet_10n | 62500 e- within 1.5 % | 62733; seeds 62260 to 62643 | 62441; seeds 62278 to 62748 | 62336; seeds 62385 to 62741 | channel | met |
-| trim_margin | codes 4 to 27 | 17; seeds 14 to 19 | 21; seeds 17 to 23 | 12; seeds 8 to 13 | channel | met |
+| packet_10n | 62500 e- within 1.5 % | 62690; seeds 62158 to 62767 | 62400; seeds 62267 to 62576 | 62291; seeds 62265 to 62749 | channel | met |
+| trim_margin | codes 4 to 27 | 17; seeds 14 to 20 | 21; seeds 17 to 23 | 12; seeds 8 to 14 | channel | met |
 | packet_match | at most 3 % | 1.21 % | 1.24 % | 1.63 % | lowcurrent | met |
 | packet_match_low_supply, 1.08 V | at most 3 % | | | 1.51 % | lowcurrent | met |
-| calibration_time | at most 60 us | 53.3 us | 53.8 us | 53.6 us | channel | met |
+| calibration_time | at most 60 us | 53.3 us | 53.8 us | 53.5 us | channel | met |
 | wake_time | at most 2 us | 1.15 us | 1.15 us | 1.15 us | wake | met |
 | wake_first_packet | at most 1 % | 0.28 % | 0.18 % | 0.08 % | wake | met |
 | wake_keeps_trim | 0 codes | 0 | 0 | 0 | wake | met |
 | power | at most 10 uW at typ | 5.02 uW | | | channel | met |
 | powerdown_current | at most 50 nA at fast_hot | | | 28.2 nA | pdcurrent | met |
-| packet_noise, at 85 C | at most 150 e- rms | 76.9 | 79.7 | 73.7 | noise | met |
+| packet_noise, at 85 C | at most 150 e- rms | 76.8 | 79.6 | 73.7 | noise | met |
 | packet_noise_low, stretch | at most 80 e- rms | see below | see below | see below | noise | missed |
 | packet_10n_tight, stretch | within 1 % | as packet_10n | as packet_10n | as packet_10n | channel | met |
-| model_period | at most 1 % | 0.026 % | 0.010 % | 0.074 % | model | met |
+| model_period | at most 1 % | 0.026 % | 0.010 % | 0.075 % | model | met |
 | model_trim | codes 4 to 27 | 17 | 21 | 12 | model | met |
-| model_packet_e | 62500 e- within 1.5 % | 62716 | 62437 | 62293 | model | met |
+| model_packet_e | 62500 e- within 1.5 % | 62673 | 62396 | 62249 | model | met |
 | reset_residual | at most 1 mV | 0.43 mV | 0.82 mV | 0.16 mV | reset_residual | met |
 | reset_pulse_short, reset_pulse_long | 3 to 6 ns | 4.85 ns | 5.26 ns | 4.78 to 4.79 ns | reset_residual | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic | met |
@@ -88,9 +86,9 @@ these periods (ns, model / transistors):
 
 | code | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| 4 | 1136.99 / 1137.29 | 1182.22 / 1182.12 | 1075.16 / 1075.96 |
-| 16 | 1015.15 / 1015.30 | 1053.80 / 1053.69 | 959.84 / 960.40 |
-| 27 | 903.77 / 903.89 | 936.90 / 936.83 | 854.47 / 854.94 |
+| 4 | 1136.22 / 1136.51 | 1181.44 / 1181.35 | 1074.39 / 1075.19 |
+| 16 | 1014.46 / 1014.62 | 1053.11 / 1053.00 | 959.15 / 959.71 |
+| 27 | 903.16 / 903.28 | 936.29 / 936.21 | 853.86 / 854.33 |
 
 The block rows, from their benches at each corner in the same run, all on the extracted blocks; the
 first four are the rows of the drawn blocks' own configurations:
@@ -108,11 +106,11 @@ first four are the rows of the drawn blocks' own configurations:
 | reference pin from its final level at the first trial | at most 0.05 mV | 0.0162 | 0.0134 | 0.0086 |
 | comparator current | at most 4 uA | 3.48 uA | 3.32 uA | 3.57 uA |
 | one-shot blanking | 110 to 250 ns | 161 ns | 130 ns | 199 ns |
-| pulse in the loop at 0.1 nA, pulses for a glitch of a few mV | 3 to 6 ns, 1 | 4.42 ns, 1 | 4.65 ns, 1 | 4.81 ns, 1 |
+| pulse in the loop at 0.1 nA, pulses for a glitch of a few mV | 3 to 6 ns, 1 | 4.41 ns, 1 | 4.65 ns, 1 | 4.81 ns, 1 |
 | bias current in power-down | at most 21 nA | 20.00 nA | 20.00 nA | 20.26 nA |
 | trim step | 4.36 to 5.32 mV | 4.90 mV | 4.90 mV | 4.91 mV |
-| tick rate at 1 and 10 uA | 4 to 10 MHz | 5.42 | 6.56 | 5.00 |
-| last tick of 3 us at 1 and 10 uA | at least 2.7 us | 2.90 us | 2.88 us | 2.92 us |
+| tick rate at 1 and 10 uA | 4 to 10 MHz | 5.43 | 6.57 | 5.01 |
+| last tick of 3 us at 1 and 10 uA | at least 2.7 us | 2.89 us | 2.88 us | 2.92 us |
 | loop of comparator, one-shot and integrator reaches 30 us, reset pulses inside the blanking | 30 us, 0 | 30, 0 | 30, 0 | 30, 0 |
 
 The one-shot's own bench and the loop bias it from ideal 100 nA references; in `reset_residual` and
@@ -120,8 +118,8 @@ the channel it takes `vbn` from the bias block, which gives the pulse of the tab
 
 The noise figure is an estimate: kTC of the node from its capacitance at 85 C, added in quadrature to
 the comparator's and ladder's noise from `.noise` at the crossing, referred to the input with the
-low-frequency gain and integrated from 50 Hz to 10 GHz. At 85 C the node is 19.3, 20.3 and 18.3 fF
-(typ, slow_cold, fast_hot), and the estimate is 76.9, 79.7 and 73.7 e- rms (`noise`), which meets
+low-frequency gain and integrated from 50 Hz to 10 GHz. At 85 C the node is 19.3, 20.3 and 18.2 fF
+(typ, slow_cold, fast_hot), and the estimate is 76.8, 79.6 and 73.7 e- rms (`noise`), which meets
 the 150 e- row. These figures are low, because the comparator's noise is referred from `cmp`, where
 the inverters narrow the band below what a crossing passes; referred from the amplifier's output
 `stage`, the estimate is above 80 e- at 85 C, so the 80 e- stretch row is missed. signoff prints the
@@ -148,7 +146,7 @@ as the channel does. Its parameters come from the block simulations that the `mo
 each corner, and it runs in Icarus Verilog. `doc/model.rst` gives the equations, the bench and the
 sweep. The 20 ms sweep of `make sweep` in `doc/sweep.csv` ran the model at 33 currents from 0.1 to
 10 nA at each corner after its own calibration: the counts lie within 0.32 % of full scale of a
-straight line, and the count-to-current law with one dead time reads the current within 0.97 % over
+straight line, and the count-to-current law with one dead time reads the current within 1.04 % over
 the whole range and within 0.22 % from 1 nA up.
 
 ![the sweep](doc/sweep.png)
@@ -177,17 +175,15 @@ The picture shows, left to right, the input stage, the integrator, the comparato
 | one-shot | 284.4 um2 | 50.1 fF | the delay sink (3.3 um long), with a substrate tie beyond its far end, and the blanking capacitor at one end, the pins of `cmp` and `rst` at the other, so that the level above keeps them away from the node |
 
 Area is the cell's box and wiring the sum of the extracted coupling capacitances, from signoff's
-`area_um2` and `wiring_fF` in the `.ci/run` of the results; those of the integrator and the one-shot
-are from `signoff run signoff/tally_oneshot.toml --only drc,lvs,pex` on the present layout, in which
-the integrator's capacitor lies 0.03 um farther from its via stack and the one-shot's sink has its
-own tie. `signoff extract` of the same layout gives the nets that matter:
+`area_um2` and `wiring_fF` in the `.ci/run` of the results. `signoff extract` of the same layout gives
+the nets that matter:
 
 | net | wiring | net | wiring |
 |---|---|---|---|
-| node, integrator | 3.10 fF | comparator `inp` | 1.34 fF |
+| node, integrator | 3.09 fF | comparator `inp` | 1.34 fF |
 | node, input stage | 0.74 fF | comparator `sharp`, `stage`, `fold` | 0.68, 1.65, 1.32 fF |
 | `joined` | 0.33 fF | comparator `dp`, `first` | 2.46, 3.75 fF |
-| `det_c`, `ref_c` | 0.16, 0.16 fF | one-shot `delay`, `armed` | 5.36, 4.51 fF |
+| `det_c`, `ref_c` | 0.16, 0.16 fF | one-shot `delay`, `armed` | 5.36, 4.48 fF |
 
 The DI drains `det_x` and `ref_x` are shared diffusions with no wire, and couple 2 aF to their own
 cascode drains and nothing to `joined` or the node. After each reset pulse `joined` and the drain
@@ -224,26 +220,26 @@ so `tally_frontend` keeps estimates for the node (1 fF), `cmp` (0.5 fF) and `tic
 The ranges of the specification also allow corners that CI does not run. `crossings/crossings.toml`
 adds them to `signoff/tally.toml`, and each block's shortest bench ran once at each of them with
 `signoff sim crossings/crossings.toml BENCH --corner NAME`, on the blocks as they are in this tree:
-the drawn blocks extracted, the trim DAC and the bias as schematics. The comparator has not changed
-since its row of this table ran. The channel ran once at fast_hot_low, outside CI.
+the drawn blocks extracted, the trim DAC and the bias as schematics. The channel ran once at
+fast_hot_low, outside CI.
 
 | block and bench | figure | fast_hot_low (ff, 1.08 V, 85 C) | slow_hot (ss, 1.08 V, 85 C) | fast_cold (ff, 1.32 V, -40 C) | fast_wcs (ff, wcs passives) | slow_bcs (ss, bcs passives) |
 |---|---|---|---|---|---|---|
-| input stage, `input_leakage` | mean node leakage, pA | -0.298 | -0.273 | -0.282 | -0.803 | -0.067 |
+| input stage, `input_leakage` | mean node leakage, pA | -0.298 | -0.273 | -0.282 | -0.803 | -0.068 |
 | input stage, `input_leakage` | pin drain sensitivity, mV/V | 0.162 | 0.125 | 0.082 | 0.162 | 0.092 |
 | input stage, `input_leakage` | smallest DI drain voltage, UT | 4.79 | 6.42 | 6.99 | 4.79 | 7.14 |
 | input stage, `input_pin_step` | reference pin from final at 12.3 us, mV | 0.0084 | 0.0058 | 0.0139 | 0.0084 | 0.0150 |
 | bias, `bias_levels` | current in power-down, nA | 20.25 | 20.00 | 20.00 | 20.26 | 20.00 |
 | trim DAC, `trimdac_steps` | steps, mV | 4.91 | 4.88 | 4.93 | 4.89 to 4.90 | 4.91 |
 | comparator, `comparator_delay` | lag, ns / current, uA | 9.49 / 3.53 | 9.02 / 3.41 | 8.54 / 3.52 | 10.23 / 3.57 | 7.50 / 3.32 |
-| one-shot, `oneshot_pulse` | pulse / blanking, ns | 4.60 / 157.3 | 5.34 / 143.3 | 3.84 / 176.2 | 4.83 / 224.6 | 4.60 / 116.6 |
+| one-shot, `oneshot_pulse` | pulse / blanking, ns | 4.60 / 157.0 | 5.34 / 143.1 | 3.84 / 175.8 | 4.83 / 224.3 | 4.60 / 116.4 |
 | one-shot, `oneshot_glitch` | pulses for one crossing | 1 | 1 | 1 | 1 | 1 |
 | loop, `loop_packets` | simulated time reached of 30 us | 30 | 30 | 30 | 30 | 30 |
-| integrator and one-shot, `reset_residual` | pulse, ns / residual, mV | 4.66 / 0.31 | 5.94 / 0.67 | 4.14 / 0.22 | 4.79 / 0.15 | 5.24 / 0.68 |
-| channel, `channel` | packet, e- / trim code / counts in 20 us | 62284 / 11 / 20 | | | | |
+| integrator and one-shot, `reset_residual` | longest pulse, ns / residual, mV | 4.67 / 0.31 | 5.94 / 0.66 | 4.14 / 0.22 | 4.79 / 0.15 | 5.24 / 0.67 |
+| channel, `channel` | packet, e- / trim code / counts in 20 us | 62239 / 11 / 20 | | | | |
 
-Every row of the blocks holds at every crossing. The blanking comes within 6.6 ns of its lower limit
-at slow_bcs and 25.4 ns of its upper one at fast_wcs, the pulse within 0.84 ns of its lower limit at
+Every row of the blocks holds at every crossing. The blanking comes within 6.4 ns of its lower limit
+at slow_bcs and 25.8 ns of its upper one at fast_wcs, the pulse within 0.84 ns of its lower limit at
 fast_cold, and the channel's pulse within 0.06 ns of its upper limit at slow_hot.
 
 ## Use
@@ -283,33 +279,33 @@ maximum step, `lowcurrent` with a 20 ns maximum step, `overload` with a 2 ns one
 and `wake` and `pdcurrent` with reltol 1e-4 (see `doc/failures.rst`). The times are the spans of each
 run in the `.ci/run` of the results, from its deck's writing to its log's last line, with eight runs
 sharing the 8 cores and the drawn blocks' configurations running beside them at the start; each run
-is one thread, so a span bounds its CPU time. No run took more than 8 minutes.
+is one thread, so a span bounds its CPU time. No run took more than 5 minutes.
 
 | bench | what it runs | simulated | runs | time per run |
 |---|---|---|---|---|
-| channel | enable, reference settling, calibration, a 20 us frame at 10 nA | 78 us | 18 | 283 to 413 s |
-| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 229 us | 4 | 332 to 433 s |
-| model | taps, trip points, pin levels, leakage, the charge at nine codes, the lag at seven slopes, noise; the model held at codes 4, 16 and 27 and calibrating; the transistor loop at the three codes | 23 ngspice runs | 3 | 179 to 260 s |
-| wake | calibration, steady packets, power-down, wake | 71 us | 3 | 190 to 208 s |
-| pdcurrent | power-down in the dark | 4 us | 1 | 6 s |
-| noise | node capacitance, comparator trip point, `.noise` | no transient | 3 | 9 to 11 s |
-| logic | controller bench and reset test in Icarus | 12.2 ms | 1 | under 1 s |
-| overload | front end at 1 or 10 uA | 3 us | 6 | 64 to 86 s |
-| loop_packets | comparator, one-shot and integrator, 10 nA packets | 30 us | 3 | 43 to 57 s |
-| reset_residual | front end and bias block, 10 nA packets at the threshold of code 4 | 4.6 us | 3 | 9 to 12 s |
-| trimdac_steps | every code of the ladder, and sleep | 34 us | 3 | 24 to 27 s |
-| comparator_delay | trip points, 0.5 mV/ns ramps from VRESET at three thresholds | 3.3 and 2 x 1.3 us | 3 | 19 to 21 s |
-| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 3 | 12 to 14 s |
-| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 3 | 29 to 35 s |
-| input_pin_step | pin steps at the cal and run edges, reference switch-in, reset from 0.27 V | 24 and 44 us | 3 | 4 to 6 s |
-| input_leakage | node leakage, pin slope and headroom, node capacitance | DC and AC | 4 | 2 to 3 s |
-| bias_levels | bias levels and branch currents, sleep current, kicks on vb and vbc | 10 us | 3 | 1 s |
+| channel | enable, reference settling, calibration, a 20 us frame at 10 nA | 78 us | 18 | 182 to 240 s |
+| lowcurrent | calibration, packets at 0.5 nA, 10 nA after the detector settles | 229 us | 4 | 214 to 266 s |
+| model | taps, trip points, pin levels, leakage, the charge at nine codes, the lag at seven slopes, noise; the model held at codes 4, 16 and 27 and calibrating; the transistor loop at the three codes | 23 ngspice runs | 3 | 120 to 137 s |
+| wake | calibration, steady packets, power-down, wake | 71 us | 3 | 105 to 116 s |
+| pdcurrent | power-down in the dark | 4 us | 1 | 2 s |
+| noise | node capacitance, comparator trip point, `.noise` | no transient | 3 | 4 to 5 s |
+| logic | controller bench and reset test in Icarus | 12.2 ms | 1 | 4 s |
+| overload | front end at 1 or 10 uA | 3 us | 6 | 36 to 52 s |
+| loop_packets | comparator, one-shot and integrator, 10 nA packets | 30 us | 3 | 33 to 36 s |
+| reset_residual | front end and bias block, 10 nA packets at the threshold of code 4 | 4.6 us | 3 | 7 to 8 s |
+| trimdac_steps | every code of the ladder, and sleep | 34 us | 3 | 14 to 17 s |
+| comparator_delay | trip points, 0.5 mV/ns ramps from VRESET at three thresholds | 3.3 and 2 x 1.3 us | 3 | 10 to 13 s |
+| oneshot_pulse | pulse, refire, short input pulse, sleep | 1.1 us | 3 | 9 to 11 s |
+| oneshot_glitch | crossings at 0.1 and 10 nA with a glitch on VTRIM | 3.8 us | 3 | 24 to 25 s |
+| input_pin_step | pin steps at the cal and run edges, reference switch-in, reset from 0.27 V | 24 and 44 us | 3 | 4 s |
+| input_leakage | node leakage, pin slope and headroom, node capacitance | DC and AC | 4 | 1 to 2 s |
+| bias_levels | bias levels and branch currents, sleep current, kicks on vb and vbc | 10 us | 3 | 1 s at most |
 
 signoff starts the runs in the order of the rows that need them, the locked rows first: the 18
 channel runs, then `lowcurrent`, `wake`, `pdcurrent`, `noise` and `model`. The run of `lowcurrent`
 at 1.08 V, which only a row of the project's own needs, is the first run after them. The two faults
 that rerun a row at every corner come last, after every row, and `cmim_half_area` reruns `model`
-three times. In the `.ci/run` of the results the rows took 1352 s and the faults 248 s.
+three times. In the `.ci/run` of the results the rows took 823 s and the faults 140 s.
 
 The benches clock the controller from an event-domain oscillator rather than an analog source with
 200 ps edges, because the clock reaches only the controller and an analog clock costs about 40 time
