@@ -42,20 +42,19 @@ tran 5n 30u 0 5n
 let last = length(time) - 1
 let finished_us = time[last] * 1e6
 echo "finished_us = $&finished_us"
-* rising edges of rst and cmp over the run
+* rising edges of rst and cmp over the run, and the pulses of rst that ended in it
 let stamp = time[1,last]
 let high = v(rst) gt v(half)
 let rising = (high[1,last] - high[0,last-1]) gt 0
 let packets = floor(mean(rising) * last + 0.5)
 echo "packets = $&packets"
+let falling = (high[0,last-1] - high[1,last]) gt 0
+let pulses = floor(mean(falling) * last + 0.5)
 let high = v(cmp) gt v(half)
 let rising = (high[1,last] - high[0,last-1]) gt 0
 let cmp_edges = floor(mean(rising) * last + 0.5)
 echo "cmp_edges = $&cmp_edges"
 * each pulse that ended in the run: width, interval from the one before, 10 to 90 percent rise of cmp
-let high = v(rst) gt v(half)
-let falling = (high[0,last-1] - high[1,last]) gt 0
-let pulses = floor(mean(falling) * last + 0.5)
 let low = 0.1 * v(half)[0] * 2
 let top = 0.9 * v(half)[0] * 2
 let count = 0

@@ -849,14 +849,13 @@ both copies every time.
 Wide-line space and substrate ties in the one-shot
 --------------------------------------------------
 
-The one-shot broke two of the kit's rules that signoff's DRC passed. Its capacitor island's metal5
-ran 1.41 um beside the blanking capacitor's bottom plate at 0.21 um, against 0.24 um beside a line
-wider than 0.39 um over a run of more than 1 um (M5.e): the island kept the minimum space, which
-holds in the integrator, whose node leaves the capacitor at its middle on a 0.62 um pad, but the
-one-shot's ``armed`` track lies 1.1 um below its plate's middle. The delay sink's N+ activ is 22.4 um
-long, and its far end lay 28.25 um from the row's only substrate tie, against 20 um (LU.b). The kit's
-deck as signoff runs it saw neither: its M1.e and Mn.e measure a metal against its own wide part with
-shielding on, so the metal's edge on each wide edge shields it, and its LU.b passes a whole activ once
-any part of it lies near a tie. The island now keeps 0.24 um from the plate in both blocks, the sink
-has a tie of its own at its far end, and ``layout/rules.py``, run by ``make layout``, checks M1.e to
-M5.e, LU.a and LU.b on each part and finds none in the four blocks.
+The one-shot of 1ed0853 broke two of the kit's rules that signoff's DRC passed. Its capacitor
+island's metal5 ran 1.41 um beside the blanking capacitor's bottom plate at 0.21 um, against 0.24 um
+beside a line wider than 0.39 um over a run of more than 1 um (M5.e): the island kept the minimum
+space, which holds in the integrator, whose node leaves the capacitor at its middle on a 0.62 um
+pad, but the one-shot's ``armed`` track lies 1.1 um below its plate's middle. The delay sink's N+
+activ is 22.4 um long, and its far end lay 28.25 um from the row's only substrate tie, against 20 um
+(LU.b). The kit's deck as signoff runs it saw neither, for the reason in the ``drc_deck`` row of
+``signoff/pending``. The island now keeps 0.24 um from the plate in both blocks, the sink has a tie
+of its own at its far end, and ``layout/rules.py``, run by ``make layout``, checks M1.e to M5.e,
+LU.a and LU.b on each part and finds none in the four blocks.

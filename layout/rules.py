@@ -42,8 +42,7 @@ def wide_spaces(layout, cell):
 def beyond(layout, devices, ties):
     radius = um(layout, TIE)
     circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), SIDES)
-    reach = ties.minkowski_sum(circle) if not ties.is_empty() else db.Region()
-    return devices - reach
+    return devices - ties.minkowski_sum(circle)
 
 
 def tie_reach(layout, cell):

@@ -202,12 +202,10 @@ extraction:
 | `tally_comparator` | `comparator_lag` | `comparator_delay` | clean, match |
 | `tally_oneshot` | `oneshot_width` | `oneshot_pulse` | clean, match |
 
-signoff's DRC runs the kit's KLayout deck, which misses two rules: its M1.e and Mn.e (the space
-beside a line wider than 0.3 or 0.39 um over a run of more than 1 um) see no space beside a wide
-line, and its LU.b passes a whole N+ activ once any part of it lies within 20 um of a substrate
-tie. `make layout` therefore runs `layout/rules.py`, which checks M1.e to M5.e, LU.a and LU.b on
-each part of the four blocks and fails the build on any violation; it finds none. The item stands in
-`signoff/pending` as a tool row.
+signoff's DRC runs the kit's KLayout deck, which misses the space beside a wide line (M1.e to M5.e)
+and the distance from each part of a device to its tie (LU.b), for the reason in the `drc_deck` row
+of `signoff/pending`. `make layout` therefore runs `layout/rules.py`, which checks M1.e to M5.e,
+LU.a and LU.b on each part of the four blocks and fails the build on any violation; it finds none.
 
 Magic extracts each finger of a device as a device of its own. `make extracted` writes Magic's
 netlist of each block and `layout/parallel.py` joins the fingers of each device into one device of ng
